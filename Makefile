@@ -1,0 +1,58 @@
+# Build netlists from the xschem cells and run benches by name and corner.
+
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := cmp tapsel5 trim_ladder fine_ladder bootsw foldsw dac_driver cdac seq enc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/adc.toml
+CORNER ?= tt
+
+.PHONY: all netlists header bench test signoff clean check draw
+
+all: netlists header
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(dir $@)) $<
+	@test -s $@
+
+# Model lines of one corner for decks run outside signoff
+header: build/dev/header_$(CORNER).spice
+
+build/dev/header_%.spice: scripts/header.py
+	@mkdir -p $(dir $@)
+	python3 scripts/header.py $* > $@
+	{ cat $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit; echo 'set num_threads=1'; } > $(dir $@).spiceinit
+
+bench: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test:
+	python3 -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
+
+# One file of every leaf cell, for decks run outside signoff
+build/dev/cells.spice: $(NETLISTS)
+	cat $^ > $@
+
+# Block check decks (benches/frontend*.sp, seq_check.sp, enc_check.sp), run in build/check/CORNER
+check: netlists header
+	mkdir -p build/check/$(CORNER)
+	cp build/dev/header_$(CORNER).spice build/check/$(CORNER)/header.spice
+	cp build/dev/.spiceinit build/check/$(CORNER)/
+	cd build/check/$(CORNER) && ngspice -b $(abspath benches/$(DECK).sp) > $(DECK).log 2>&1
+	grep -E '^[a-z_0-9.]+ = ' build/check/$(CORNER)/$(DECK).log
+
+# Schematics and check decks drawn from device and gate tables
+draw:
+	cd scripts/draw && python3 frontend.py && python3 seq.py ../../cells/seq.sch && \
+	python3 enc.py ../../cells/enc.sch && python3 seq_check.py ../../benches/seq_check.sp && \
+	python3 enc_check.py ../../benches/enc_check.sp

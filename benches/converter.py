@@ -1,0 +1,435 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+from adc.measure import RecordError, as_codes, ramp_figures, sndr_db  # noqa: E402
+
+ROOT = os.getcwd()
+LEVELS = ["spice/cmp_array.spice", "spice/dac.spice", "spice/adc_core.spice"]
+
+# CLOCKS, NS FROM THE START OF A PERIOD
+PERIOD = 10e-9
+START = 2e-9
+EDGE = 50e-12
+SOURCE_OHMS = 50
+TRACK = 2.5e-9
+STROBES = {"clk_cs": 3.3e-9, "clk_cf": 4.9e-9, "clk_fs": 6.5e-9, "clk_ff": 8.1e-9}
+STROBE_FALL = 10.5e-9
+STEP = 40e-12
+
+# reltol of 1e-3 halves the Newton iterations against 1e-4 and moved no
+# top-plate voltage at a strobe by more than 0.07 mV in a comparison run.
+TRAN_OPTIONS = ".option reltol=1e-3"
+
+# COMPARATORS
+COMPARATORS = ["cs", "c0", "c1", "c2", "fs", "f0", "f1", "f2"]
+STATE_OF = [0, 2, 0, 1, 0, 4, 0, 3]
+STROBE_OF = ["clk_cs", "clk_cf", "clk_cf", "clk_cf", "clk_fs", "clk_ff", "clk_ff", "clk_ff"]
+INPUT_OF = [("top_n", "top_p"), ("cf_p", "cf_n"), ("cf_p", "cf_n"), ("cf_p", "cf_n"),
+            ("cf_p", "cf_n"), ("ff_p", "ff_n"), ("ff_p", "ff_n"), ("ff_p", "ff_n")]
+STATES = 5
+TRIM_BITS = 5
+CAL_PERIODS = STATES * TRIM_BITS
+
+# bootstrap capacitor plates inside the switches
+SWITCHES = ["xboot_p", "xboot_n"] + [f"xfold_{fold}_{side}" for fold in ("cs", "cx", "fs", "fx") for side in "pn"]
+SLEEP_NODES = [f"{switch}.{plate}" for switch in SWITCHES for plate in ("cap", "boot")]
+
+SINE_CYCLES = 63
+RECORD = 128
+SINE_AMPLITUDE_LSB = 31.4
+
+# The record runs as parallel segments, each with its own warm-up period,
+# because one segment of 128 conversions outlasts CI at about 40 s a period.
+SEGMENTS = 4
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    def __init__(self):
+        self.folder = os.environ["SIGNOFF_DIR"]
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.vddd = float(os.environ.get("SIGNOFF_VDDD") or self.vdd)
+        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.lsb = self.vdd / 64
+
+
+def period_start(index):
+    return START + index * PERIOD
+
+
+def sample_time(index):
+    return period_start(index) + TRACK
+
+
+# SOURCES
+
+def pulse(name, rise, fall, vhigh):
+    width = fall - rise - EDGE
+    return [f"v{name} {name}_src 0 pulse(0 {vhigh} {START + rise:.4e} {EDGE} {EDGE} {width:.4e} {PERIOD})",
+            f"r{name} {name}_src {name} {SOURCE_OHMS}"]
+
+
+def level_source(name, value):
+    return [f"v{name} {name}_src 0 {value}", f"r{name} {name}_src {name} {SOURCE_OHMS}"]
+
+
+def sine_input(corner, first_period, first_sample):
+    frequency = SINE_CYCLES / RECORD / PERIOD
+    amplitude = SINE_AMPLITUDE_LSB * corner.lsb / 2
+    phase = 360.0 * (SINE_CYCLES * first_sample / RECORD - frequency * sample_time(first_period)) + 17.0
+    lines = []
+    for pin, sign in (("inp", 1), ("inn", -1)):
+        lines.append(f"v{pin} {pin}_src 0 sin({{vdd/2}} {sign * amplitude:.6e} {frequency:.6e} 0 0 {phase:.4f})")
+        lines.append(f"r{pin} {pin}_src {pin} {SOURCE_OHMS}")
+    return lines
+
+
+def ramp_input(corner, first_period, count, first_lsb, last_lsb):
+    first = sample_time(first_period)
+    last = sample_time(first_period + count - 1)
+    lines = []
+    for pin, sign in (("inp", 1), ("inn", -1)):
+        low = corner.vdd / 2 + sign * (first_lsb - 32) * corner.lsb / 2
+        high = corner.vdd / 2 + sign * (last_lsb - 32) * corner.lsb / 2
+        if count == 1:
+            last = first + PERIOD
+        lines.append(f"v{pin} {pin}_src 0 pwl(0 {low:.6f} {first:.4e} {low:.6f} {last:.4e} {high:.6f} 1 {high:.6f})")
+        lines.append(f"r{pin} {pin}_src {pin} {SOURCE_OHMS}")
+    return lines
+
+
+def dc_input(corner, lsb_from_zero):
+    value = lsb_from_zero * corner.lsb
+    return level_source("inp", f"{corner.vdd / 2 + value / 2:.6f}") + \
+        level_source("inn", f"{corner.vdd / 2 - value / 2:.6f}")
+
+
+# TRIM SEARCH
+
+def trim_search(corner):
+    # The search runs in the bench, outside the IP: one calibration period a
+    # step, the five states in order, bit 4 down to bit 0. A trial bit is kept
+    # when dec is high at the rising clk_s that ends its period, because a
+    # higher code raises the trip point.
+    high, half = corner.vddd, corner.vddd / 2
+    lines = [
+        f".model bench_adc adc_bridge(in_low={half - 0.01} in_high={half + 0.01} rise_delay=1e-12 fall_delay=1e-12)",
+        f".model bench_dac dac_bridge(out_low=0 out_high={high} out_undef={half} t_rise={EDGE} t_fall={EDGE})",
+        ".model bench_dff d_dff(clk_delay=10e-12 set_delay=10e-12 reset_delay=10e-12 rise_delay=10e-12 "
+        "fall_delay=10e-12)",
+        ".model bench_and d_and(rise_delay=1e-12 fall_delay=1e-12)",
+        ".model bench_or d_or(rise_delay=1e-12 fall_delay=1e-12)",
+        ".model bench_nor d_nor(rise_delay=1e-12 fall_delay=1e-12)",
+        ".model bench_xor d_xor(rise_delay=1e-12 fall_delay=1e-12)",
+        ".model bench_one d_pullup(load=0)",
+        "abench_one one bench_one",
+    ]
+
+    # Each bridge input forces time points at its crossings, so clk_s and dec
+    # reach the search only while cal is high.
+    lines.append(f"bbench_clk gclk 0 v=v(clk_s)*v(cal_src)/{high}")
+    lines.append("abench_clk [gclk] [dclk] bench_adc")
+    for k in range(8):
+        lines.append(f"bbench_dec{k} gdec{k} 0 v=v(dec{k})*v(cal_src)/{high}")
+    lines.append("abench_dec [" + " ".join(f"gdec{k}" for k in range(8)) + "] [" +
+                 " ".join(f"ddec{k}" for k in range(8)) + "] bench_adc")
+
+    # step register: q_j rises at the start of step j
+    for step in range(CAL_PERIODS + 1):
+        data = "one" if step == 0 else f"q{step - 1}"
+        lines.append(f"abench_q{step} {data} dclk NULL NULL q{step} qb{step} bench_dff")
+    for step in range(CAL_PERIODS):
+        lines.append(f"abench_s{step} [q{step} qb{step + 1}] s{step} bench_and")
+
+    # trial bits
+    for k in range(8):
+        for bit in range(TRIM_BITS):
+            step = TRIM_BITS * STATE_OF[k] + TRIM_BITS - 1 - bit
+            enter = "qb0" if step == 0 else f"s{step - 1}"
+            name = f"{k}_{bit}"
+            lines += [f"abench_keep{name} [s{step} ddec{k}] keep{name} bench_and",
+                      f"abench_idle{name} [{enter} s{step}] idle{name} bench_nor",
+                      f"abench_hold{name} [idle{name} code{name}] hold{name} bench_and",
+                      f"abench_next{name} [{enter} keep{name} hold{name}] next{name} bench_or",
+                      f"abench_code{name} next{name} dclk NULL NULL code{name} codeb{name} bench_dff",
+                      f"abench_tr{name} [code{name} codeb{name}] [tr{name} trb{name}] bench_dac"]
+
+    # mode pins
+    lines += [f"abench_thr0a [q5 q10] x510 bench_xor",
+              f"abench_thr0b [q15 q20] x1520 bench_xor",
+              f"abench_thr0 [x510 x1520] dthr0 bench_xor",
+              f"abench_thr1 [q10 qb20] dthr1 bench_and",
+              f"abench_mode [qb{CAL_PERIODS} dthr0 dthr1 q20] [cal_src thr0_src thr1_src thr2_src] bench_dac"]
+    for pin in ("cal", "thr0", "thr1", "thr2"):
+        lines.append(f"r{pin} {pin}_src {pin} {SOURCE_OHMS}")
+    return lines
+
+
+# DECK
+
+def trim_pins(corner, codes):
+    lines = []
+    for k, code in enumerate(codes):
+        for bit in range(TRIM_BITS):
+            high = (code >> bit) & 1
+            lines.append(f"vtr{k}_{bit} tr{k}_{bit} 0 {corner.vddd if high else 0}")
+            lines.append(f"vtrb{k}_{bit} trb{k}_{bit} 0 {0 if high else corner.vddd}")
+    return lines + level_source("cal", 0) + level_source("thr0", 0) + level_source("thr1", 0) + \
+        level_source("thr2", 0)
+
+
+def deck(corner, input_lines, periods, mode_lines, pd_lines=None, extra=None, measures=()):
+    lines = [f"converter bench {corner.name}",
+             f".include {corner.header}",
+             f".include {corner.netlist}"]
+    lines += [f".include {os.path.join(ROOT, level)}" for level in LEVELS]
+    lines += ["vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "vssa vssa 0 0"]
+
+    lines += pulse("clk_s", 0.0, TRACK, corner.vddd)
+    for name, rise in STROBES.items():
+        lines += pulse(name, rise, STROBE_FALL, corner.vddd)
+    lines += mode_lines
+    lines += pd_lines or level_source("pd", 0)
+    lines += input_lines
+
+    pins = ["vdda vssa vddd inp inn clk_s clk_cs clk_cf clk_fs clk_ff pd cal thr2 thr1 thr0"]
+    for k in range(8):
+        pins.append(" ".join(f"tr{k}_{b}" for b in (4, 3, 2, 1, 0)))
+        pins.append(" ".join(f"trb{k}_{b}" for b in (4, 3, 2, 1, 0)))
+    pins.append(" ".join(f"dec{k}" for k in range(7, -1, -1)))
+    pins.append(" ".join(f"d{b}" for b in range(5, -1, -1)))
+    lines.append("xadc " + "\n+ ".join(pins) + "\n+ adc_core")
+
+    # output loads
+    for bit in range(6):
+        lines.append(f"xload_p{bit} dl{bit} d{bit} vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1")
+        lines.append(f"xload_n{bit} dl{bit} d{bit} vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1")
+    lines += extra or []
+
+    stop = period_start(periods) + 2e-9
+    probes = sorted({f"v(xadc.{net})" for pair in INPUT_OF for net in pair})
+    saved = [f"v(d{b})" for b in range(6)] + [f"v(dec{k})" for k in range(8)] + probes
+    saved += [f"v(tr{k}_{b})" for k in range(8) for b in range(TRIM_BITS)]
+    lines += [TRAN_OPTIONS,
+              ".save " + " ".join(saved) + " i(vdda) i(vddd)",
+              ".control",
+              f"tran {STEP:.3e} {stop:.4e}"]
+    lines += [f"meas tran {name} {expression}" for name, expression in measures]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class Run:
+    def __init__(self, corner, tag, text, measures):
+        self.tag = tag
+        self.measures = measures
+        self.folder = os.path.join(corner.folder, tag)
+        os.makedirs(self.folder, exist_ok=True)
+        spiceinit = os.path.join(corner.folder, ".spiceinit")
+        if os.path.exists(spiceinit):
+            shutil.copy(spiceinit, self.folder)
+        with open(os.path.join(self.folder, "bench.sp"), "w") as handle:
+            handle.write(text)
+        self.log = open(os.path.join(self.folder, "bench.log"), "w")
+        self.process = subprocess.Popen(["ngspice", "-b", "bench.sp"], cwd=self.folder,
+                                        stdout=self.log, stderr=subprocess.STDOUT)
+
+    def values(self):
+        code = self.process.wait()
+        self.log.close()
+        with open(os.path.join(self.folder, "bench.log")) as handle:
+            log = handle.read()
+        failed = [line for line in log.splitlines()
+                  if line.lstrip().startswith("Error") or "too small" in line or "interrupted" in line
+                  or ("meas" in line and "failed" in line)]
+        if code != 0 or failed:
+            raise SimulationError(f"ngspice failed in {self.tag}: {failed[:1]}; see {self.tag}/bench.log")
+        values = {}
+        for line in log.splitlines():
+            match = re.match(r"^(\w+)\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)", line)
+            if match:
+                values[match.group(1)] = float(match.group(2))
+        missing = [name for name, _ in self.measures if name not in values]
+        if missing:
+            raise SimulationError(f"{self.tag}: measures {missing[:3]} gave no value; see {self.tag}/bench.log")
+        return values
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+# MEASURES
+
+def logic(corner, values, name):
+    level = values[name]
+    if corner.vddd * 0.2 < level < corner.vddd * 0.8:
+        raise SimulationError(f"{name} is at {level:.3f} V, neither 0 nor 1")
+    return int(level > corner.vddd / 2)
+
+
+def code_measures(first, count):
+    measures = []
+    for index in range(first, first + count):
+        when = period_start(index + 1) + 2e-9
+        measures += [(f"d{bit}_{index}", f"find v(d{bit}) at={when:.4e}") for bit in range(6)]
+    return measures
+
+
+def read_codes(corner, values, first, count):
+    return [sum(logic(corner, values, f"d{bit}_{index}") << bit for bit in range(6))
+            for index in range(first, first + count)]
+
+
+def common_mode_measures(tag, period):
+    when = period_start(period) + STROBES["clk_cs"]
+    return [(f"cm_{tag}_p", f"find v(xadc.top_p) at={when:.4e}"),
+            (f"cm_{tag}_n", f"find v(xadc.top_n) at={when:.4e}")]
+
+
+def common_mode(values, tag):
+    return 0.5 * (values[f"cm_{tag}_p"] + values[f"cm_{tag}_n"])
+
+
+def power_measures(first, last):
+    span = f"from={period_start(first):.4e} to={period_start(last):.4e}"
+    return [("iavg_a", f"avg i(vdda) {span}"), ("iavg_d", f"avg i(vddd) {span}")]
+
+
+def power_mw(corner, values):
+    return -(values["iavg_a"] * corner.vdd + values["iavg_d"] * corner.vddd) * 1e3
+
+
+# TRIM SEARCH RUN
+
+def search(corner):
+    measures = common_mode_measures("cal", 0)
+    for k in range(8):
+        when = period_start(TRIM_BITS * STATE_OF[k]) + STROBES[STROBE_OF[k]]
+        plus, minus = INPUT_OF[k]
+        measures += [(f"tp{k}", f"find v(xadc.{plus}) at={when:.4e}"),
+                     (f"tn{k}", f"find v(xadc.{minus}) at={when:.4e}")]
+        end = period_start(CAL_PERIODS) + 1e-9
+        measures += [(f"tr{k}_{bit}", f"find v(tr{k}_{bit}) at={end:.4e}") for bit in range(TRIM_BITS)]
+    text = deck(corner, dc_input(corner, 0.0), CAL_PERIODS, trim_search(corner), measures=measures)
+    values = Run(corner, "search", text, measures).values()
+
+    codes = []
+    for k, name in enumerate(COMPARATORS):
+        code = sum(logic(corner, values, f"tr{k}_{bit}") << bit for bit in range(TRIM_BITS))
+        codes.append(code)
+        print(f"trim_code_{name} = {code}")
+        print(f"trip_target_mv_{name} = {1e3 * (values[f'tp{k}'] - values[f'tn{k}']):.3f}")
+    print(f"top_cm_cal_v = {common_mode(values, 'cal'):.4f}")
+    return codes
+
+
+# BENCHES
+
+def run_record(corner, kind):
+    codes = search(corner)
+    started = cpu_seconds()
+    length = RECORD // SEGMENTS
+    runs = []
+    for segment in range(SEGMENTS):
+        first = segment * length
+        if kind == "sndr":
+            source = sine_input(corner, 1, first)
+        else:
+            pitch = 66.0 / (RECORD - 1)
+            source = ramp_input(corner, 1, length, -1.0 + first * pitch, -1.0 + (first + length - 1) * pitch)
+        measures = code_measures(1, length) + power_measures(1, 1 + length) + common_mode_measures("conv", 1)
+        text = deck(corner, source, length + 2, trim_pins(corner, codes), measures=measures)
+        runs.append(Run(corner, f"{kind}{segment}", text, measures))
+
+    record, powers, values = [], [], []
+    for run in runs:
+        values.append(run.values())
+        record += read_codes(corner, values[-1], 1, length)
+        powers.append(power_mw(corner, values[-1]))
+    cpu = cpu_seconds() - started
+    with open(os.path.join(corner.folder, "codes.txt"), "w") as handle:
+        handle.write("\n".join(str(code) for code in record) + "\n")
+
+    print(f"top_cm_conv_v = {common_mode(values[0], 'conv'):.4f}")
+    print(f"cpu_s_per_conversion = {cpu / (SEGMENTS * (length + 2)):.2f}")
+    if kind == "sndr":
+        print(f"power_mw = {np.mean(powers):.4f}")
+        print(f"sndr_db = {sndr_db(as_codes(record, RECORD), SINE_CYCLES, RECORD):.3f}")
+    else:
+        figures = ramp_figures(record, -1.0, 65.0)
+        print(f"min_width_lsb = {figures['min_width_lsb']:.3f}")
+        print(f"missing_codes = {figures['missing_codes']}")
+        print(f"reversals = {figures['reversals']}")
+
+
+def sleep_forcing(start, stop):
+    # Bench-only switches pull the top plates, flash inputs, ladder taps and
+    # bootstrap capacitor plates to VSS, the state of a long sleep (harsher for
+    # the bootstrap capacitors, which their precharge switches keep charged),
+    # and let go before pd falls.
+    nodes = ["top_p", "top_n", "cf_p", "cf_n", "ff_p", "ff_n", "rt", "rc", "rch", "rcl", "rf", "rfh", "rfl",
+             "tref"] + [f"t{i}" for i in range(32)] + [f"vtrim{k}" for k in range(8)] + SLEEP_NODES
+    lines = [f"vforce force 0 pwl(0 0 {start:.4e} 0 {start + EDGE:.4e} 1 {stop:.4e} 1 {stop + EDGE:.4e} 0)",
+             ".model sleep_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12"]
+    for index, node in enumerate(nodes):
+        lines.append(f"sforce{index} xadc.{node} 0 force 0 sleep_switch")
+    return lines
+
+
+def run_wake(corner):
+    codes = search(corner)
+    started = cpu_seconds()
+    awake, asleep, checked = 3, 6, 4
+    pd_rise = period_start(awake)
+    release = pd_rise + asleep * PERIOD
+    first_checked = int(np.ceil((release + 50e-9 - sample_time(0)) / PERIOD))
+    periods = first_checked + checked + 1
+    pd_lines = [f"vpd pd_src 0 pwl(0 0 {pd_rise:.4e} 0 {pd_rise + EDGE:.4e} {corner.vddd} "
+                f"{release:.4e} {corner.vddd} {release + EDGE:.4e} 0)",
+                f"rpd pd_src pd {SOURCE_OHMS}"]
+    force = sleep_forcing(pd_rise + 10e-9, release - 10e-9)
+    measures = code_measures(awake - 1, 1) + code_measures(first_checked, checked)
+    text = deck(corner, dc_input(corner, 0.5), periods, trim_pins(corner, codes), pd_lines, force, measures)
+    values = Run(corner, "wake", text, measures).values()
+    steady = read_codes(corner, values, awake - 1, 1)[0]
+    after = read_codes(corner, values, first_checked, checked)
+    print(f"steady_code = {steady}")
+    for index, code in enumerate(after):
+        print(f"code_after_release_{index} = {code}")
+    print(f"first_checked_ns_after_release = {(sample_time(first_checked) - release) * 1e9:.2f}")
+    print(f"cpu_s_per_conversion = {(cpu_seconds() - started) / periods:.2f}")
+    print(f"wrong_codes = {sum(1 for code in after if code != steady)}")
+
+
+def main():
+    corner = Corner()
+    started = time.time()
+    try:
+        if sys.argv[1] == "wake":
+            run_wake(corner)
+        else:
+            run_record(corner, sys.argv[1])
+    except (SimulationError, RecordError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"cpu_s_total = {cpu_seconds():.0f}")
+    print(f"wall_s = {time.time() - started:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,203 @@
+Converter design
+================
+
+The converter samples the differential input on the bottom plates of a
+400 fF capacitive DAC per side and resolves six bits in two folding steps
+of three bits. All eight comparators are the same dynamic latch. Each has a
+signal pair and an equal reference pair whose gates sit on taps of the trim
+ladder, so the built-in threshold scales with VDD like the full scale. A
+PMOS MOS-capacitor load on one latch output, whose gate is fed from the
+trim ladder through a 5-bit tap selector, trims the trip point. During
+calibration the DAC presents every threshold with the same charge-sharing
+gain loss that the signal sees:
+
+.. math::
+
+   A_C = \frac{C_{DAC}}{C_{DAC} + C_T + C_C}, \qquad
+   A_F = \frac{C_{DAC}}{C_{DAC} + C_T + C_C + C_F}
+
+One LSB is VDD/64 at the input. Moving one DAC unit (6.25 fF) on one side
+shifts the differential top-plate voltage by one LSB.
+
+Nets
+----
+
+=============== ==========================================================
+net             function
+=============== ==========================================================
+top_p, top_n    DAC top plates, reset to VDD while tracking
+cf_p, cf_n      coarse flash inputs, reset to VDD while tracking
+ff_p, ff_n      fine flash inputs, reset to VDD while tracking
+bus_p, bus_n    sampling buses behind the bootstrapped input switches
+rt              reference tap of the coarse sign comparator
+rc              reference tap of the coarse middle and fine sign comparators
+rch, rcl        reference taps of the coarse outer comparators
+rf              reference tap of the fine middle comparator
+rfh, rfl        reference taps of the fine outer comparators
+tref            trim-load gate of the fixed side of every comparator
+t0 .. t31       trim taps, shared by the eight tap selectors
+vtrim0 .. 7     selected trim voltage of comparator k
+vcal            VDD/8 tap of the fine reference ladder, near VSS when off
+=============== ==========================================================
+
+The sampled input ``inp`` lands on the P side and ``inn`` on the N side.
+After sampling, ``v(top_n) - v(top_p) = A (V - Δb)``, where V is the
+differential input and Δb the difference of the bottom-plate levels (P
+minus N) in LSB, which is zero in the neutral pattern. Note that the DAC
+group c1 (the calibration unit) and comparator c1 (the coarse middle
+comparator) are different things, and that the comparator inputs are named
+by their nets, never inp and inn.
+
+Comparators
+-----------
+
+=== ====== ============== ============= ======= ==========================
+k   name   inputs (p, n)  refs (p, n)   strobe  threshold at the input
+=== ====== ============== ============= ======= ==========================
+0   cs     top_n, top_p   rt, rt        clk_cs  0
+1   c0     cf_p, cf_n     rcl, rch      clk_cf  -VDD/8 (times A_C)
+2   c1     cf_p, cf_n     rc, rc        clk_cf  0
+3   c2     cf_p, cf_n     rch, rcl      clk_cf  +VDD/8 (times A_C)
+4   fs     cf_p, cf_n     rc, rc        clk_fs  0
+5   f0     ff_p, ff_n     rfl, rfh      clk_ff  -VDD/64 (times A_F)
+6   f1     ff_p, ff_n     rf, rf        clk_ff  0
+7   f2     ff_p, ff_n     rfh, rfl      clk_ff  +VDD/64 (times A_F)
+=== ====== ============== ============= ======= ==========================
+
+A comparator resets while its strobe is low, with both decision rails
+``dp`` and ``dn`` low. After the strobe rises, ``dp`` goes high when
+``v(inp) - v(inn)`` lies above the trip point and ``dn`` goes high
+otherwise. The rails hold until the strobe falls. A higher trim code
+raises the trip point, monotonically. ``dec[k]`` is ``dp`` of comparator k.
+It is valid from 1 ns after the strobe of comparator k rises until the
+strobe falls, and the trim search reads it at the rising edge of clk_s that
+ends the conversion.
+
+Clocks
+------
+
+The bench drives every clock through 50 ohm with 50 ps edges. At 100 MS/s
+the period is 10 ns, and each period starts with clk_s rising.
+
+======== ======== ======== ==================================================
+clock    rises    falls    function
+======== ======== ======== ==================================================
+clk_s    0        2.5 ns   track while high; the code is registered on the rise
+clk_cs   3.3 ns   10.5 ns  coarse sign
+clk_cf   4.9 ns   10.5 ns  coarse flash
+clk_fs   6.5 ns   10.5 ns  fine sign
+clk_ff   8.1 ns   10.5 ns  fine flash
+======== ======== ======== ==================================================
+
+The strobes fall 0.5 ns into the next period, so every decision is still
+held at the rising edge of clk_s that registers the code. The first strobe
+comes 0.8 ns after the end of track, which leaves time for the top plates to
+take the neutral pattern before the coarse sign decides.
+
+Conversion
+----------
+
+1. Track. The top plates and both flash inputs are reset to VDD through
+   PMOS switches, and every bottom plate follows its sampling bus.
+2. The top-plate switches open first (sampling instant). The bootstrapped
+   input switches then open and the bottom plates take the neutral pattern,
+   with the D groups (15 units) at VDD and every other group at VSS.
+3. Coarse sign s = dec[0]. The coarse folding switches close straight
+   (s = 1: cf_p to top_n, cf_n to top_p) or crossed, and the DAC moves k = 8
+   unit steps towards zero: for s = 1 the P side's U groups rise by k units
+   and the N side's D groups fall by k units, for s = 0 the other way round.
+   The coarse flash then sees ``A_C (|V| - VDD/4)``.
+4. Coarse flash count m from c0, c1, c2. The move becomes k = 4m + 2.
+5. Fine sign r = dec[4] on the coarse flash inputs. The fine folding
+   switches close straight (r = 1: ff_p to cf_p) or crossed, and the move
+   becomes k = 4m + 3 for r = 1 and 4m + 1 for r = 0.
+6. Fine flash count f from f0, f1, f2.
+7. The code, registered at the next rising edge of clk_s, is
+
+   ========= ============================
+   bit       value
+   ========= ============================
+   d[5]      s
+   d[4:3]    m, inverted when s = 0
+   d[2]      r, inverted when s = 0
+   d[1:0]    f, inverted when s differs from r
+   ========= ============================
+
+DAC groups
+----------
+
+Each side has 64 units in eleven groups, each with its own bottom-plate
+driver.
+
+====== ===== ============= ======================================= ==========
+group  units at neutral    moves                                   cal zero
+====== ===== ============= ======================================= ==========
+u8     8     VSS           rises with bit 3 of k                   VSS
+u4     4     VSS           rises with bit 2 of k                   VSS
+u2     2     VSS           rises with bit 1 of k                   VSS
+u1     1     VSS           rises with bit 0 of k                   VSS
+d8     8     VDD           falls with bit 3 of k                   VDD
+d4     4     VDD           falls with bit 2 of k                   VDD
+d2     2     VDD           falls with bit 1 of k                   VDD
+d1     1     VDD           falls with bit 0 of k                   VDD
+c1     1     low rail      none; on the N side the low rail is     VDD
+                           vcal
+r16    16    VSS           none                                    VDD
+r17    17    VSS           none                                    VSS
+====== ===== ============= ======================================= ==========
+
+The largest move is 15 units, so no top plate rises above VDD up to one
+LSB beyond full scale.
+
+Calibration
+-----------
+
+With ``cal`` high the input switches stay open. While clk_s is high the
+bottom plates hold the calibration zero (32 units of each side at VDD), so
+the top plates are charged as for a sampled input at VDD/2. After the
+top-plate switches open, the bottom plates take the neutral pattern and
+the state that ``cal_thr`` selects. Both folds and every move come from
+``cal_thr``. The sign decisions are ignored.
+
+======= ============= ======================== =================== ==========
+cal_thr presented     DAC                      folds               trims
+======= ============= ======================== =================== ==========
+0       0             neutral                  coarse and fine     0, 2, 4, 6
+1       +VDD/8        P d4 falls, N u4 rises   coarse              3
+2       -VDD/8        P u4 rises, N d4 falls   coarse              1
+3       +VDD/64       N u1 rises               coarse and fine     7
+4       -VDD/64       P u1 rises               coarse and fine     5
+======= ============= ======================== =================== ==========
+
+Codes 5 to 7 of ``cal_thr`` are not used. Folds are straight in calibration. The c1 units of both sides are at VDD
+during the calibration zero and fall afterwards, the P unit to VSS and the
+N unit to vcal (VDD/8 from the fine reference ladder, which runs only in
+calibration). This raises every presented threshold by 1/8 LSB, about half
+a trim step at the comparators, so that a binary search that ends up to
+one step below its target leaves the trip point centred on it.
+
+Power-down
+----------
+
+While ``pd`` is high, clk_s and the strobes are gated off inside the IP,
+both ladders are off, the input, top-plate, flash-reset and folding
+switches are open with the bootstrapped gates discharged, and every
+bottom plate is driven to VSS. The trim codes are pins here and stay on
+the logic supply in the product.
+
+Calibration logic
+-----------------
+
+The start-up search is not built yet. The transistor benches run the same
+search from the bench, one transient a step. The logic must keep to these
+rules, which the converter's ports fix:
+
+- The five states run in the order of the table above, and each search
+  sets the trim code from bit 4 down to bit 0. A bit is kept when the
+  comparator's ``dec`` is high with the trial code, because a higher code
+  raises the trip point.
+- Each search step takes a majority of three decisions, read at the rising
+  edge of clk_s that ends each calibration conversion.
+- The search starts only after pd has been low for 50 ns, and starts again
+  from the first state if pd rises before it ends. The codes are held
+  through power-down afterwards.

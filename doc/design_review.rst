@@ -1,0 +1,178 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan, and later by a second reading of the plan.
+Each row is a fault that a concrete case showed, with its fix and the run
+of this project that covers it. Rows 1 to 8 come from the first review,
+rows 9 to 13 from a second reading of the plan, and rows 14 to 19 from the
+review of the changed plan (strobe times, flash-input resets, DAC groups,
+calibration states and the half-step raise), which had only the
+requirements and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Calibration with the folds chosen by the sign decisions rectifies the
+       minus VDD/64 state, so the lower fine comparator is trimmed onto the
+       upper one's threshold and codes 8k+1 and 8k+6 go missing.
+     - blocks every corner
+     - In calibration the sequencer takes both folds and every DAC move from
+       cal_thr and ignores the sign decisions.
+     - trim search of every converter bench (prints each comparator's
+       presented target), ramp rows
+   * - 2
+     - The fine outer states presented half an LSB, so the outer fine trips
+       land at half their target and SNDR cannot exceed 33.9 dB.
+     - blocks SNDR
+     - The fine outer states move one unit (the u1 group) on one side, which
+       is one LSB.
+     - sndr and ramp rows
+   * - 3
+     - A calibration zero held at the neutral pattern leaves the top plates
+       0.27 V above their conversion common mode, so outer trips move by
+       0.8 LSB between calibration and conversion.
+     - blocks every corner
+     - The zero is sampled with 32 of 64 units per side at VDD, then the
+       neutral pattern is taken as in conversion.
+     - converter benches print the top-plate common mode at the coarse
+       strobe in calibration (cm_cal_v) and conversion (cm_conv_v), ramp rows
+   * - 4
+     - A 5-step binary search leaves every trip up to one step below its
+       target, with the same sign on all comparators, so a code near
+       8m+4 can be narrower than the ramp pitch.
+     - costs margin
+     - Every presented threshold is raised by 1/8 LSB (the N side's c1 unit
+       falls to the VDD/8 tap of the fine ladder); the logic takes a majority
+       of three decisions a step.
+     - ramp rows (print min_width_lsb); model rows once the model exists
+   * - 5
+     - With 0.88 um2 input devices the offsets of 64 comparators exceed the
+       trim range in about 90% of mismatch runs.
+     - blocks every corner
+     - Input devices of 1.5 um2 or more, trim designed for plus or minus
+       65 mV, trim rows taken with both reference gates on one tap.
+     - trim rows at every corner and on 8 mismatch samples
+   * - 6
+     - With clk_s running in power-down the DAC switches every cycle and
+       draws about 26 uA against 10 uA.
+     - blocks power-down
+     - The sequencer gates clk_s and the strobes under pd, opens every switch
+       and parks the bottom plates at VSS.
+     - pd_current with the bench clocks running, wake rows
+   * - 7
+     - Converter benches of 1100 devices take 34 to 68 CPU minutes, and
+       twelve of them overrun CI.
+     - blocks CI
+     - adc_core is held to 1000 MOS devices, converter benches set minutes,
+       circuit faults are planted on the trim bench, three corners only.
+     - CPU seconds a conversion printed by every converter bench, CI wall
+       time in the README
+   * - 8
+     - At ss, 1.08 V, 85 C a decision and a DAC move do not fit a 1.3 ns
+       strobe spacing.
+     - costs margin
+     - Track shortened to 2.5 ns and strobes 1.6 ns apart.
+     - ramp row at ss_cold, slow and hot crossing run
+   * - 9
+     - The flash inputs were never reset, so a calibration that presents one
+       state for many cycles charges them towards the threshold and the
+       stored trip lands about 0.9 LSB high, while the benches' fresh
+       transients hide it.
+     - blocks every corner
+     - PMOS switches reset both flash inputs to VDD in every track phase, in
+       conversion and calibration, so each cycle starts from the same state.
+       The reference taps sit at the resulting common modes.
+     - converter benches (back-to-back conversions); a replay of repeated
+       calibration cycles is listed as pending
+   * - 10
+     - Trim direction, comparator order, cal_thr encoding and dec timing were
+       undefined, so logic and transistors could disagree while every
+       bench passes.
+     - blocks every corner
+     - All four are fixed in the port and state tables of the design notes
+       (a higher code raises the trip point, dec is read at the rising clk_s
+       that ends the conversion).
+     - pending: a replay of the logic's sequence on transistor adc_core
+   * - 11
+     - pd high before or during the start-up search freezes dec and stores
+       codes at 0 or 31 for good.
+     - blocks wake-up in use
+     - The search waits until pd has been low for 50 ns and restarts when pd
+       rises before it ends.
+     - pending: calbench with both sequences, once the logic exists
+   * - 12
+     - The wake bench sleeps under 100 ns, so a bootstrap that recovers only
+       from a nearly charged state passes, yet fails after 30 us of sleep.
+     - hides a failure
+     - During power-down the wake bench forces the top plates, flash inputs,
+       ladder taps and bootstrap capacitors to their long-sleep voltages and
+       releases them before pd falls.
+     - wake rows
+   * - 13
+     - The coarse sign was strobed 0.2 ns after clk_s falls, before the
+       sampled signal reaches the top plates.
+     - blocks every corner
+     - Strobes at 3.3, 4.9, 6.5 and 8.1 ns, 1.6 ns apart.
+     - sndr and ramp rows
+   * - 14
+     - The raise of 1/8 LSB is less than half of a 4.5 mV trim step at
+       1.08 V. Through the crossed fine fold the residuals of f0 and the fine
+       sign add, and codes 8m+3 (and their mirrors) can shrink to 0.50 LSB,
+       below the 0.52 LSB ramp pitch.
+     - costs margin
+     - Open. Either a raise of about 5/32 LSB from a finer fine ladder, or a
+       trim step that suits 1/8 LSB. The model must apply the raise exactly
+       as the logic does.
+     - ramp rows (min_width_lsb); model rows once the model exists
+   * - 15
+     - Decisions held until 10.5 ns leave their kickback on the floating
+       top plates and flash inputs. In calibration the folds are straight and
+       the signs are ignored, so c0, f0 and f2 see their own kick with the
+       opposite polarity from conversion, and the fine sign sees a different
+       sum of coarse kicks.
+     - hides a failure
+     - Open. A block bench of the charge a held decision leaves, budgeted
+       under about 0.1 fC, or a calibration that presents mirrored inputs
+       and runs the normal sign, fold and move sequence.
+     - ramp and sndr rows; a kickback bench is listed as pending
+   * - 16
+     - In calibration the folds close with the hold phase, before the
+       strobes, so the coarse sign decides with both flash inputs attached, at
+       a common mode 50 mV above conversion, and c1 and the fine sign 22 mV
+       above.
+     - costs margin
+     - Open. Close each fold in calibration on the decision that closes it in
+       conversion, and force only its direction.
+     - converter benches print top_cm_cal_v and top_cm_conv_v
+   * - 17
+     - At the start of track the bottom plates join the bus while the top
+       plates float, so a top plate can rise to about 1.5 to 1.8 V for a
+       moment at 1.32 V, and about 1.58 V after power-down release.
+     - costs margin (device stress)
+     - Open. Close the resets before the bottom plates reach the bus, and
+       keep the bottom plates at VSS until the first track after pd falls.
+     - none yet
+   * - 18
+     - The trim code must settle through the tap selector between the clk_s
+       edge that ends a step and the next strobe, which a bench with settled
+       pins never exercises.
+     - hides a failure
+     - The bench-side search changes the trim pins at the clk_s edge and
+       strobes 3.3 ns later in one transient, as the logic will.
+     - trim search of every converter bench
+   * - 19
+     - The relation of the top plates to the bottom-plate levels was
+       written from the sampled state, "c1" named both a DAC group and a
+       comparator, and cal_thr codes 5 to 7 were undefined.
+     - misleads a model or netlist
+     - The design notes now count Δb from the neutral pattern, say which c1
+       is meant, and mark codes 5 to 7 as unused.
+     - none needed

@@ -1,0 +1,94 @@
+import math
+
+import numpy as np
+import pytest
+
+from adc import trim
+
+
+def ramp_table(start=-62.0, step=4.0):
+    """Eight comparators with straight trim lines, each shifted by its own offset."""
+    offsets = np.array([0.0, 1.5, -2.0, 3.0, -1.0, 0.5, 2.5, -3.5])
+    codes = np.arange(32)
+    return offsets[:, None] + start + step * codes[None, :]
+
+
+# KNOWN TABLE
+def test_straight_lines_give_exact_figures():
+    table = ramp_table()
+    found = trim.figures(table)
+    assert found["low_mv"] == pytest.approx(-62.0 + 3.0)
+    assert found["high_mv"] == pytest.approx(-62.0 + 4.0 * 31 - 3.5)
+    assert found["step_max_mv"] == pytest.approx(4.0)
+    assert found["reversals"] == 0
+    assert found["offset_mv_3"] == pytest.approx(-62.0 + 3.0 + 4.0 * 16)
+    assert found["step_mv_6"] == pytest.approx(4.0)
+
+
+def test_step_is_not_halved_or_doubled():
+    table = ramp_table(step=4.6)
+    assert trim.step_max_mv(table) == pytest.approx(4.6)
+    assert np.allclose(trim.mean_steps_mv(table), 4.6)
+
+
+def test_falling_trim_counts_every_pair_as_reversal():
+    table = ramp_table(start=62.0, step=-4.0)
+    assert trim.reversals(table) == 8 * 31
+    assert trim.step_max_mv(table) == pytest.approx(4.0)
+    assert trim.low_mv(table) == pytest.approx(62.0 - 4.0 * 31 + 3.0)
+
+
+# WORST CASE PICKING
+@pytest.mark.parametrize("first, second", [(0, 7), (7, 0)])
+def test_worst_comparator_is_picked_in_either_order(first, second):
+    table = ramp_table()
+    table[first] -= 10.0
+    table[second] += 10.0
+    assert trim.low_mv(table) == pytest.approx(table[second].min())
+    assert trim.high_mv(table) == pytest.approx(table[first].max())
+
+
+@pytest.mark.parametrize("where", [(2, 5), (6, 20)])
+def test_one_large_step_and_one_reversal_are_found(where):
+    table = ramp_table()
+    row, code = where
+    table[row, code:] += 3.0
+    table[(row + 1) % 8, 10] += 6.0
+    assert trim.step_max_mv(table) == pytest.approx(10.0)
+    assert trim.reversals(table) == 1
+
+
+def test_reversal_within_resolution_is_not_counted():
+    table = ramp_table()
+    table[4, 12] = table[4, 13] + 0.2
+    assert trim.reversals(table, resolution=0.25) == 0
+    assert trim.reversals(table, resolution=0.0) == 1
+
+
+# MISSING OR GARBLED TABLE
+@pytest.mark.parametrize("table", [
+    None,
+    [],
+    np.zeros((8, 31)),
+    np.zeros((7, 32)),
+    np.zeros(256),
+    [[1.0, 2.0]] * 8,
+])
+def test_wrong_shape_raises(table):
+    with pytest.raises(trim.TableError):
+        trim.figures(table)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_value_that_is_not_a_number_raises(bad):
+    table = ramp_table()
+    table[3, 9] = bad
+    with pytest.raises(trim.TableError):
+        trim.low_mv(table)
+
+
+def test_text_in_table_raises():
+    table = ramp_table().astype(object)
+    table[0, 0] = "failed"
+    with pytest.raises(trim.TableError):
+        trim.figures(table)

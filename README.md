@@ -1,0 +1,53 @@
+# hut-subranging-adc
+
+A 6-bit 100 MS/s subranging ADC, hard IP on IHP SG13G2 (sg13_lv devices, cap_cmim units, rppd resistors). It converts 1.2 Vpp differential at 1.2 V, with full scale tracking the supply, sleeps between bursts and gives valid codes 50 ns after waking. Eight identical dynamic-latch comparators carry their thresholds inside them, and a start-up calibration sets each one through the capacitive DAC, which presents every threshold with the same charge-sharing gain loss as the signal ("A 7-bit 300-MS/s Subranging ADC with Embedded Threshold & Gain-Loss Calibration", sections II and III).
+
+```
+             +---------+   bus_p/n   +-----------------+  top_p/n   cs
+ inp, inn -->| bootsw  |------------>| dac: cdac x 2,  |-----+----> (sign)
+             | (x 2)   |             | 22 dac_driver   |     |
+             +---------+             +-----------------+   foldsw x 4 (coarse fold)
+                  ^                      ^      ^   vcal     |
+                  |                      |      |  fine_ladder
+                  |                      |      |            +--> cf_p/n --> c0 c1 c2 fs
+             +---------------------------+--+   |            |
+ clk_s, -->  | seq: phases, fold and move    |--+          foldsw x 4 (fine fold)
+ strobes,    | control, calibration states   |               |
+ pd, cal,    +-------------------------------+               +--> ff_p/n --> f0 f1 f2
+ cal_thr          ^ dec[4:0]                       trim_ladder --> refs, 32 taps
+                  |                                tapsel5 x 8 --> trim gates
+ dec[7:0] <-------+---- cmp_array (8 cmp) -------> enc --> d[5:0]
+```
+
+The design, its nets, clocks, DAC groups and calibration states are in [doc/design.rst](doc/design.rst). The design review's table is in [doc/design_review.rst](doc/design_review.rst), and each design failure met so far is in [doc/design_notes.rst](doc/design_notes.rst).
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Python 3 with numpy, and `signoff`, the project's sign-off tool, which runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
+
+On a fresh machine, the converter's main bench (the trim search, then 128 coherent conversions of a 63/128 fs sine at the typical corner):
+
+    make bench BENCH=sndr CORNER=tt
+
+and the tests, which CI runs first:
+
+    python3 -m pip install numpy pytest && make test
+
+`bash .ci/run` builds the netlists, runs the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+
+CI_TIME
+
+## Layout of the repository
+
+| folder | contents |
+| --- | --- |
+| cells | xschem leaf cells: cmp, tapsel5, trim_ladder, fine_ladder, bootsw, foldsw, dac_driver, cdac, seq, enc |
+| spice | the levels above them: cmp_array, dac, adc_core |
+| benches | converter benches (sndr, ramp, wake), the trim bench, the power-down deck and the block check decks |
+| adc | measurement code: SNDR, code density, trim figures |
+| tests | pytest cases of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
+| signoff | the configuration, the copy of the locked limits, and the pending list |
