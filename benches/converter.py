@@ -47,7 +47,7 @@ SINE_AMPLITUDE_LSB = 31.4
 
 # The record runs as parallel segments, each with its own warm-up period,
 # because one segment of 128 conversions outlasts CI at about 40 s a period.
-SEGMENTS = 4
+SEGMENTS = 8
 
 
 class SimulationError(RuntimeError):

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Trip point of every comparator of cmp_array against its 32 trim codes, through the tap selectors and the trim ladder."""
 import math
 import os
 import re
@@ -18,6 +17,9 @@ from adc import trim  # noqa: E402
 NAMES = ("cs", "c0", "c1", "c2", "fs", "f0", "f1", "f2")
 GROUP = {"cs": "top", "c0": "cf", "c1": "cf", "c2": "cf", "fs": "cf", "f0": "ff", "f1": "ff", "f2": "ff"}
 STROBE = {"cs": "sk_cs", "c0": "sk_cf", "c1": "sk_cf", "c2": "sk_cf", "fs": "sk_fs", "f0": "sk_ff", "f1": "sk_ff", "f2": "sk_ff"}
+# Comparators that share an input are searched one after another, in lanes. A lane simulates the whole array and
+# ladder but only the tap selectors of its own comparators, because the 62 static pass devices of each selector
+# cost as much simulation time as the rest of the array. The other comparators hold their trim gate on tap t16.
 LANES = (("cs", "c0", "f0"), ("c1", "f1"), ("c2", "f2"), ("fs",))
 
 # Input common mode of each group as a fraction of VDD, that of the reference tap its comparators use
@@ -310,8 +312,11 @@ def main():
     for lane in lanes:
         found, cycles, strobes = run_lane(lane, folder, vdd, header, netlist)
         table |= found
-        print(f"cycles_{'_'.join(lane)} = {cycles}")
-        print(f"strobes_{'_'.join(lane)} = {strobes}")
+        label = "_".join(lane)
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cycles_{label} = {cycles}")
+        print(f"strobes_{label} = {strobes}")
+        print(f"cpu_s_{label} = {used.ru_utime + used.ru_stime:.1f}")
     rows = []
     for name in NAMES:
         if name not in table:

@@ -1,5 +1,3 @@
-* Comparator array: sign and flash comparators of both folding steps
-
 .subckt cmp_array top_p top_n cf_p cf_n ff_p ff_n rt rc rch rcl rf rfh rfl tref
 + vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 vtrim5 vtrim6 vtrim7 sk_cs sk_cf sk_fs sk_ff
 + dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vdd vss

@@ -85,9 +85,9 @@ foreach g c1 r16
 end
 let e_hbp_r17 = 1 + 0*trk
 let e_hbn_r17 = 1 + 0*trk
-let e_fcs = hold*(conv*csd*s + calon)
+let e_fcs = hold*(conv*csd*s + calon*csd)
 let e_fcx = hold*conv*csd*(1 - s)
-let e_ffs = hold*(conv*fsd*r + calon*((st eq 0) + (st eq 3) + (st eq 4)))
+let e_ffs = hold*(conv*fsd*r + calon*fsd*((st eq 0) + (st eq 3) + (st eq 4)))
 let e_ffx = hold*conv*fsd*(1 - r)
 let e_ck = trk
 let e_rstb = 1 - trk
