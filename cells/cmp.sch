@@ -20,126 +20,127 @@ C {lab_pin.sym} 220 -530 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} 180 -500 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 220 -470 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 -500 0 1 {name=l4 lab=vss}
-T {tail} 240 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -500 0 0 {name=MIP l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 -530 0 1 {name=l5 lab=xn}
-C {lab_pin.sym} 440 -500 0 0 {name=l6 lab=inp}
-C {lab_pin.sym} 480 -470 0 1 {name=l7 lab=tail}
-C {lab_pin.sym} 480 -500 0 1 {name=l8 lab=vss}
-T {signal pair, 1.5 um2 for offset} 500 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -500 0 0 {name=MIN l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 -530 0 1 {name=l9 lab=xp}
-C {lab_pin.sym} 700 -500 0 0 {name=l10 lab=inn}
-C {lab_pin.sym} 740 -470 0 1 {name=l11 lab=tail}
-C {lab_pin.sym} 740 -500 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 -500 0 0 {name=MRP l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 -530 0 1 {name=l13 lab=xp}
-C {lab_pin.sym} 960 -500 0 0 {name=l14 lab=refp}
-C {lab_pin.sym} 1000 -470 0 1 {name=l15 lab=tail}
-C {lab_pin.sym} 1000 -500 0 1 {name=l16 lab=vss}
-T {reference pair equal to the signal pair} 1020 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -500 0 0 {name=MRN l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 -530 0 1 {name=l17 lab=xn}
-C {lab_pin.sym} 1220 -500 0 0 {name=l18 lab=refn}
-C {lab_pin.sym} 1260 -470 0 1 {name=l19 lab=tail}
-C {lab_pin.sym} 1260 -500 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -500 0 0 {name=MLN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -530 0 1 {name=l21 lab=on}
-C {lab_pin.sym} 1480 -500 0 0 {name=l22 lab=op}
-C {lab_pin.sym} 1520 -470 0 1 {name=l23 lab=xn}
-C {lab_pin.sym} 1520 -500 0 1 {name=l24 lab=vss}
-T {latch} 1540 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -700 0 0 {name=MLP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -730 0 1 {name=l25 lab=op}
-C {lab_pin.sym} 180 -700 0 0 {name=l26 lab=on}
-C {lab_pin.sym} 220 -670 0 1 {name=l27 lab=xp}
-C {lab_pin.sym} 220 -700 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -700 0 0 {name=MUN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 -730 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 440 -700 0 0 {name=l30 lab=op}
-C {lab_pin.sym} 480 -670 0 1 {name=l31 lab=on}
-C {lab_pin.sym} 480 -700 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -700 0 0 {name=MUP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 -730 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 700 -700 0 0 {name=l34 lab=on}
-C {lab_pin.sym} 740 -670 0 1 {name=l35 lab=op}
-C {lab_pin.sym} 740 -700 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 -700 0 0 {name=MSN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 -730 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 960 -700 0 0 {name=l38 lab=clk}
-C {lab_pin.sym} 1000 -670 0 1 {name=l39 lab=on}
-C {lab_pin.sym} 1000 -700 0 1 {name=l40 lab=vdd}
-T {reset} 1020 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -700 0 0 {name=MSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 -730 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 1220 -700 0 0 {name=l42 lab=clk}
-C {lab_pin.sym} 1260 -670 0 1 {name=l43 lab=op}
-C {lab_pin.sym} 1260 -700 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -700 0 0 {name=MSXN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -730 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 1480 -700 0 0 {name=l46 lab=clk}
-C {lab_pin.sym} 1520 -670 0 1 {name=l47 lab=xn}
-C {lab_pin.sym} 1520 -700 0 1 {name=l48 lab=vdd}
-T {slow, so the outputs are back up before the refresh switches close} 1540 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -900 0 0 {name=MSXP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -930 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 180 -900 0 0 {name=l50 lab=clk}
-C {lab_pin.sym} 220 -870 0 1 {name=l51 lab=xp}
-C {lab_pin.sym} 220 -900 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -900 0 0 {name=MCT l=0.5u w=5.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 -930 0 1 {name=l53 lab=op}
-C {lab_pin.sym} 440 -900 0 0 {name=l54 lab=gt}
-C {lab_pin.sym} 480 -870 0 1 {name=l55 lab=op}
-C {lab_pin.sym} 480 -900 0 1 {name=l56 lab=vdd}
-T {trim load} 500 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -900 0 0 {name=MCR l=0.5u w=5.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 -930 0 1 {name=l57 lab=on}
-C {lab_pin.sym} 700 -900 0 0 {name=l58 lab=gr}
-C {lab_pin.sym} 740 -870 0 1 {name=l59 lab=on}
-C {lab_pin.sym} 740 -900 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 -900 0 0 {name=MWT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 -930 0 1 {name=l61 lab=gt}
-C {lab_pin.sym} 960 -900 0 0 {name=l62 lab=xp}
-C {lab_pin.sym} 1000 -870 0 1 {name=l63 lab=trim}
-C {lab_pin.sym} 1000 -900 0 1 {name=l64 lab=vss}
-T {refresh switch, open while x falls} 1020 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -900 0 0 {name=MWR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 -930 0 1 {name=l65 lab=gr}
-C {lab_pin.sym} 1220 -900 0 0 {name=l66 lab=xn}
-C {lab_pin.sym} 1260 -870 0 1 {name=l67 lab=tref}
-C {lab_pin.sym} 1260 -900 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -900 0 0 {name=MBPN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -930 0 1 {name=l69 lab=dp}
-C {lab_pin.sym} 1480 -900 0 0 {name=l70 lab=on}
-C {lab_pin.sym} 1520 -870 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 1520 -900 0 1 {name=l72 lab=vss}
-T {output buffers} 1540 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1100 0 0 {name=MBPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -1130 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} 180 -1100 0 0 {name=l74 lab=on}
-C {lab_pin.sym} 220 -1070 0 1 {name=l75 lab=dp}
-C {lab_pin.sym} 220 -1100 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -1100 0 0 {name=MBNN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 -1130 0 1 {name=l77 lab=dn}
-C {lab_pin.sym} 440 -1100 0 0 {name=l78 lab=op}
-C {lab_pin.sym} 480 -1070 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 480 -1100 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -1100 0 0 {name=MBNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 -1130 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 700 -1100 0 0 {name=l82 lab=op}
-C {lab_pin.sym} 740 -1070 0 1 {name=l83 lab=dn}
-C {lab_pin.sym} 740 -1100 0 1 {name=l84 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 980 -1100 0 0 {name=CGT model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-C {lab_pin.sym} 980 -1130 0 0 {name=l85 lab=gt}
-C {lab_pin.sym} 980 -1070 0 0 {name=l86 lab=vss}
-T {holds the load gate} 1020 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1240 -1100 0 0 {name=CGR model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-C {lab_pin.sym} 1240 -1130 0 0 {name=l87 lab=gr}
-C {lab_pin.sym} 1240 -1070 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 -1100 0 0 {name=CWN model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1500 -1130 0 0 {name=l89 lab=on}
-C {lab_pin.sym} 1500 -1070 0 0 {name=l90 lab=vss}
-T {wire} 1540 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 -1300 0 0 {name=CWP model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 200 -1330 0 0 {name=l91 lab=op}
-C {lab_pin.sym} 200 -1270 0 0 {name=l92 lab=vss}
+T {tail, wide so x falls fast at ss and 85 C} 240 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -500 0 0 {name=MIP l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -530 0 1 {name=l5 lab=xn}
+C {lab_pin.sym} 740 -500 0 0 {name=l6 lab=inp}
+C {lab_pin.sym} 780 -470 0 1 {name=l7 lab=tail}
+C {lab_pin.sym} 780 -500 0 1 {name=l8 lab=vss}
+T {1.5 um2 per device for 6.5 mV offset sigma with the reference pair} 800 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -500 0 0 {name=MIN l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 -530 0 1 {name=l9 lab=xp}
+C {lab_pin.sym} 1300 -500 0 0 {name=l10 lab=inn}
+C {lab_pin.sym} 1340 -470 0 1 {name=l11 lab=tail}
+C {lab_pin.sym} 1340 -500 0 1 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -500 0 0 {name=MRP l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 -530 0 1 {name=l13 lab=xp}
+C {lab_pin.sym} 1860 -500 0 0 {name=l14 lab=refp}
+C {lab_pin.sym} 1900 -470 0 1 {name=l15 lab=tail}
+C {lab_pin.sym} 1900 -500 0 1 {name=l16 lab=vss}
+T {reference pair, same size, gates on ladder taps} 1920 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -700 0 0 {name=MRN l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -730 0 1 {name=l17 lab=xn}
+C {lab_pin.sym} 180 -700 0 0 {name=l18 lab=refn}
+C {lab_pin.sym} 220 -670 0 1 {name=l19 lab=tail}
+C {lab_pin.sym} 220 -700 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -700 0 0 {name=MLN l=0.6u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -730 0 1 {name=l21 lab=on}
+C {lab_pin.sym} 740 -700 0 0 {name=l22 lab=op}
+C {lab_pin.sym} 780 -670 0 1 {name=l23 lab=xn}
+C {lab_pin.sym} 780 -700 0 1 {name=l24 lab=vss}
+T {NMOS latch twice the PMOS, for 0.5 ns at 1 mV at ss and 85 C} 800 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -700 0 0 {name=MLP l=0.6u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 -730 0 1 {name=l25 lab=op}
+C {lab_pin.sym} 1300 -700 0 0 {name=l26 lab=on}
+C {lab_pin.sym} 1340 -670 0 1 {name=l27 lab=xp}
+C {lab_pin.sym} 1340 -700 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -700 0 0 {name=MUN l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1900 -730 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 1860 -700 0 0 {name=l30 lab=op}
+C {lab_pin.sym} 1900 -670 0 1 {name=l31 lab=on}
+C {lab_pin.sym} 1900 -700 0 1 {name=l32 lab=vdd}
+T {PMOS latch} 1920 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -900 0 0 {name=MUP l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -930 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 180 -900 0 0 {name=l34 lab=on}
+C {lab_pin.sym} 220 -870 0 1 {name=l35 lab=op}
+C {lab_pin.sym} 220 -900 0 1 {name=l36 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -900 0 0 {name=MSN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -930 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 740 -900 0 0 {name=l38 lab=clk}
+C {lab_pin.sym} 780 -870 0 1 {name=l39 lab=on}
+C {lab_pin.sym} 780 -900 0 1 {name=l40 lab=vdd}
+T {output reset, fast so the loads see the whole swing return before refresh} 800 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -900 0 0 {name=MSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 -930 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 1300 -900 0 0 {name=l42 lab=clk}
+C {lab_pin.sym} 1340 -870 0 1 {name=l43 lab=op}
+C {lab_pin.sym} 1340 -900 0 1 {name=l44 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -900 0 0 {name=MSXN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1900 -930 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 1860 -900 0 0 {name=l46 lab=clk}
+C {lab_pin.sym} 1900 -870 0 1 {name=l47 lab=xn}
+C {lab_pin.sym} 1900 -900 0 1 {name=l48 lab=vdd}
+T {slow, so the outputs are back up before the refresh switches close} 1920 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1100 0 0 {name=MSXP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -1130 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 180 -1100 0 0 {name=l50 lab=clk}
+C {lab_pin.sym} 220 -1070 0 1 {name=l51 lab=xp}
+C {lab_pin.sym} 220 -1100 0 1 {name=l52 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -1100 0 0 {name=MCT l=0.5u w=5.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -1130 0 1 {name=l53 lab=op}
+C {lab_pin.sym} 740 -1100 0 0 {name=l54 lab=gt}
+C {lab_pin.sym} 780 -1070 0 1 {name=l55 lab=op}
+C {lab_pin.sym} 780 -1100 0 1 {name=l56 lab=vdd}
+T {trim load, 2.8 um2 for plus or minus 65 mV over the taps} 800 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -1100 0 0 {name=MCR l=0.5u w=5.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 -1130 0 1 {name=l57 lab=on}
+C {lab_pin.sym} 1300 -1100 0 0 {name=l58 lab=gr}
+C {lab_pin.sym} 1340 -1070 0 1 {name=l59 lab=on}
+C {lab_pin.sym} 1340 -1100 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -1100 0 0 {name=MWT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 -1130 0 1 {name=l61 lab=gt}
+C {lab_pin.sym} 1860 -1100 0 0 {name=l62 lab=xp}
+C {lab_pin.sym} 1900 -1070 0 1 {name=l63 lab=trim}
+C {lab_pin.sym} 1900 -1100 0 1 {name=l64 lab=vss}
+T {refresh switch, opens as x falls so the gate keeps its charge through the decision} 1920 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -1300 0 0 {name=MWR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -1330 0 1 {name=l65 lab=gr}
+C {lab_pin.sym} 180 -1300 0 0 {name=l66 lab=xn}
+C {lab_pin.sym} 220 -1270 0 1 {name=l67 lab=tref}
+C {lab_pin.sym} 220 -1300 0 1 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -1300 0 0 {name=MBPN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -1330 0 1 {name=l69 lab=dp}
+C {lab_pin.sym} 740 -1300 0 0 {name=l70 lab=on}
+C {lab_pin.sym} 780 -1270 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 780 -1300 0 1 {name=l72 lab=vss}
+T {output buffer, reset low} 800 -1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -1300 0 0 {name=MBPP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 -1330 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 1300 -1300 0 0 {name=l74 lab=on}
+C {lab_pin.sym} 1340 -1270 0 1 {name=l75 lab=dp}
+C {lab_pin.sym} 1340 -1300 0 1 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -1300 0 0 {name=MBNN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 -1330 0 1 {name=l77 lab=dn}
+C {lab_pin.sym} 1860 -1300 0 0 {name=l78 lab=op}
+C {lab_pin.sym} 1900 -1270 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 1900 -1300 0 1 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1500 0 0 {name=MBNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -1530 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 180 -1500 0 0 {name=l82 lab=op}
+C {lab_pin.sym} 220 -1470 0 1 {name=l83 lab=dn}
+C {lab_pin.sym} 220 -1500 0 1 {name=l84 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 760 -1500 0 0 {name=CGT model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {lab_pin.sym} 760 -1530 0 0 {name=l85 lab=gt}
+C {lab_pin.sym} 760 -1470 0 0 {name=l86 lab=vss}
+T {0.38 pF hold, ten times the load channel, so the gate stays put at ff} 800 -1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1320 -1500 0 0 {name=CGR model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {lab_pin.sym} 1320 -1530 0 0 {name=l87 lab=gr}
+C {lab_pin.sym} 1320 -1470 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1880 -1500 0 0 {name=CWN model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1880 -1530 0 0 {name=l89 lab=on}
+C {lab_pin.sym} 1880 -1470 0 0 {name=l90 lab=vss}
+T {wire} 1920 -1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 -1700 0 0 {name=CWP model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 200 -1730 0 0 {name=l91 lab=op}
+C {lab_pin.sym} 200 -1670 0 0 {name=l92 lab=vss}

@@ -169,7 +169,10 @@ cal_thr presented     DAC                      folds               trims
 4       -VDD/64       P u1 rises               coarse and fine     5
 ======= ============= ======================== =================== ==========
 
-Codes 5 to 7 of ``cal_thr`` are not used. Folds are straight in calibration. The c1 units of both sides are at VDD
+Codes 5 to 7 of ``cal_thr`` are not used. Folds are straight in
+calibration, and each closes on the decision that closes it in conversion
+(the coarse fold on the coarse sign, the fine fold on the fine sign), so
+every comparator decides with the same load on its inputs as in conversion. The c1 units of both sides are at VDD
 during the calibration zero and fall afterwards, the P unit to VSS and the
 N unit to vcal (VDD/8 from the fine reference ladder, which runs only in
 calibration). This raises every presented threshold by 1/8 LSB, about half

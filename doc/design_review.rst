@@ -149,9 +149,11 @@ requirements and the plan.
        a common mode 50 mV above conversion, and c1 and the fine sign 22 mV
        above.
      - costs margin
-     - Open. Close each fold in calibration on the decision that closes it in
-       conversion, and force only its direction.
-     - converter benches print top_cm_cal_v and top_cm_conv_v
+     - In calibration each fold now closes on the decision that closes it in
+       conversion (the coarse fold on the coarse sign, the fine fold on the
+       fine sign), and only its direction is forced.
+     - benches/seq_check.sp; converter benches print top_cm_cal_v and
+       top_cm_conv_v
    * - 17
      - At the start of track the bottom plates join the bus while the top
        plates float, so a top plate can rise to about 1.5 to 1.8 V for a
