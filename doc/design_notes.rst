@@ -110,3 +110,29 @@ complement of the d group of the other side, so every pair needs its own
 gates. With it, adc_core holds 1234 MOS devices against the 1000 of the
 CPU budget. Sharing one output for the c1 and r16 groups of both sides and
 tying r17 inside the DAC would save about 8 devices. This stays open.
+
+Trim code not settled at the strobe after a code change
+-------------------------------------------------------
+
+The first converter run converted a 63/128 fs sine at 30.4 dB at tt
+(schematic, benches/converter.py sndr, run outside signoff). Near mid-scale
+the coarse sign decided 0 for an input of +1.5 LSB, 26.6 mV on the top
+plates. The trim bench puts the sign comparator's trip point at 2.2 mV for
+code 16 and about 34 mV for code 24, with steps of 3.9 mV (schematic,
+benches/trim.py at tt), and the bench-side search had stored code 24
+against a presented target of 7.9 mV. Held on DC pins in calibration state
+0, code 24 decides 0 as it should (schematic, one-off run). In the search
+the selected trim voltage of a comparator creeps over several periods after
+each code change (0.164, 0.252, 0.322, 0.338 V in four steps of one run),
+because the five NMOS pass devices of the tap selector pass taps near
+0.4 V with little overdrive and charge the 25 fF MOS-capacitor gate slowly.
+Each search step is read 3.3 ns after its code changed, so the search
+keeps bits that a settled code would reject and stores codes up to 8 steps
+off. This is the case that the review row on trim settling predicted.
+
+The fix is in the trim path: a tap selector that settles within about
+1 ns (wider or complementary pass devices, or trim taps nearer VSS, where
+NMOS devices conduct well), checked by a bench that steps a code and reads
+the trip point at the next strobe. A search that holds each trial code for
+two periods and reads the second would hide the fault rather than fix it,
+and costs 25 periods a converter bench.
