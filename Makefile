@@ -53,6 +53,6 @@ check: netlists header
 
 # Schematics and check decks drawn from device and gate tables
 draw:
-	cd scripts/draw && python3 frontend.py && python3 seq.py ../../cells/seq.sch && \
+	cd scripts/draw && python3 frontend.py && python3 tapsel5.py && python3 seq.py ../../cells/seq.sch && \
 	python3 enc.py ../../cells/enc.sch && python3 seq_check.py ../../benches/seq_check.sp && \
 	python3 enc_check.py ../../benches/enc_check.sp

@@ -360,3 +360,4 @@ C {lab_pin.sym} 3600 -1130 0 1 {name=l245 lab=out}
 C {lab_pin.sym} 3560 -1100 0 0 {name=l246 lab=b4}
 C {lab_pin.sym} 3600 -1070 0 1 {name=l247 lab=n4_1}
 C {lab_pin.sym} 3600 -1100 0 1 {name=l248 lab=vss}
+T {Drawn by scripts/draw/tapsel5.py. Change the script, not this file.} 0 -640 0 0 0.3 0.3 {}

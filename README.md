@@ -23,7 +23,19 @@ The design, its nets, clocks, DAC groups and calibration states are in [doc/desi
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet). "CI run" is the sign-off run of `.ci/run` on a clean clone of commit c95950a; "bench run" is `benches/converter.py` run alone at tt on commit 9e67e38, whose circuit is the same.
+
+| figure | specification | result | corner | run |
+| --- | --- | --- | --- | --- |
+| SNDR, 128 coherent conversions of a 63/128 fs sine | 35 dB or more | 30.4 dB, unmet | tt | bench run |
+| total power at 100 MS/s | 1.8 mW or less | 0.81 mW | tt | bench run |
+| missing codes of a 128-conversion ramp | none | 30 missing, 3 reversals, unmet | ss_cold | CI run |
+| trim range, worst comparator | -40 to +40 mV or wider | -81.7 to +63.2 mV | tt | CI run |
+| largest trim step | 5 mV or less | 7.1 mV, unmet | tt | CI run |
+| power-down current of vdda | 10 uA or less | 1.17 uA | ff_hot | `make bench BENCH=pdcurrent CORNER=ff_hot` |
+| CPU time a conversion (1234 MOS devices) | | 28 s | tt and ss_cold | bench run, CI run |
+
+The converter misses SNDR and the ramp because its trim search reads each step before the selected trim voltage has settled (see the design notes). Everything that is unmet or not built yet is listed in `signoff/pending` with its reason.
 
 ## Running it
 
@@ -39,7 +51,7 @@ and the tests, which CI runs first:
 
 `bash .ci/run` builds the netlists, runs the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
-CI_TIME
+CI's wall time was about 105 minutes on eight cores, which misses the 30-minute aim of the specification. Each converter bench simulates 1234 MOS devices for about 170 periods at about 28 CPU seconds a period, and four of them (one sndr and three ramps) run beside three wake runs, eleven trim runs and the trim fault's reruns.
 
 ## Layout of the repository
 
