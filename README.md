@@ -23,17 +23,22 @@ The design, its nets, clocks, DAC groups and calibration states are in [doc/desi
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet). "CI run" is the sign-off run of `.ci/run` on a clean clone of commit c95950a; "bench run" is `benches/converter.py` run alone at tt on commit 9e67e38, whose circuit is the same.
+All figures are from the schematic (no layout is drawn yet) and come from the sign-off run of `.ci/run` on a clean clone of commit c95950a (the CI run), except where a row names another run. The circuit of that commit is the one committed here.
 
 | figure | specification | result | corner | run |
 | --- | --- | --- | --- | --- |
-| SNDR, 128 coherent conversions of a 63/128 fs sine | 35 dB or more | 30.4 dB, unmet | tt | bench run |
-| total power at 100 MS/s | 1.8 mW or less | 0.81 mW | tt | bench run |
-| missing codes of a 128-conversion ramp | none | 30 missing, 3 reversals, unmet | ss_cold | CI run |
+| SNDR, 128 coherent conversions of a 63/128 fs sine | 35 dB or more | 26.9 dB, unmet | tt | CI run |
+| total power at 100 MS/s | 1.8 mW or less | 0.91 mW | tt | CI run |
+| ramp of 128 conversions: missing codes, reversals | none, none | 9 and 4, unmet | tt | CI run |
+| | | 30 and 3, unmet | ss_cold | CI run |
+| | | 6 and 14, unmet | ff_hot | CI run |
+| wrong codes 50 ns or more after power-down release | none | 0 | tt | CI run |
+| | | 4, unmet | ff_hot | CI run |
+| | | not measured (operating point fails) | ss_cold | CI run |
 | trim range, worst comparator | -40 to +40 mV or wider | -81.7 to +63.2 mV | tt | CI run |
 | largest trim step | 5 mV or less | 7.1 mV, unmet | tt | CI run |
-| power-down current of vdda | 10 uA or less | 1.17 uA | ff_hot | `make bench BENCH=pdcurrent CORNER=ff_hot` |
-| CPU time a conversion (1234 MOS devices) | | 28 s | tt and ss_cold | bench run, CI run |
+| power-down current of vdda | 10 uA or less | 1.17 uA | ff_hot | `make bench BENCH=pdcurrent CORNER=ff_hot` on commit 9e67e38 |
+| CPU time a conversion (1234 MOS devices) | | 26 to 28 s | tt, ss_cold | CI run |
 
 The converter misses SNDR and the ramp because its trim search reads each step before the selected trim voltage has settled (see the design notes). Everything that is unmet or not built yet is listed in `signoff/pending` with its reason.
 
@@ -51,7 +56,7 @@ and the tests, which CI runs first:
 
 `bash .ci/run` builds the netlists, runs the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
-CI's wall time was about 105 minutes on eight cores, which misses the 30-minute aim of the specification. Each converter bench simulates 1234 MOS devices for about 170 periods at about 28 CPU seconds a period, and four of them (one sndr and three ramps) run beside three wake runs, eleven trim runs and the trim fault's reruns.
+The CI run took about 100 minutes of wall time on eight cores, which misses the 30-minute aim of the specification. Each converter bench simulates 1234 MOS devices for about 170 periods at 26 to 28 CPU seconds a period, and four of them (one sndr and three ramps) run beside three wake runs and eleven trim runs. For the same reason the planted trim fault is not run in CI yet.
 
 ## Layout of the repository
 
