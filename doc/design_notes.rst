@@ -136,3 +136,16 @@ NMOS devices conduct well), checked by a bench that steps a code and reads
 the trip point at the next strobe. A search that holds each trial code for
 two periods and reads the second would hide the fault rather than fix it,
 and costs 25 periods a converter bench.
+
+Wake bench at the corners
+-------------------------
+
+In the CI run of commit c95950a (schematic) the wake bench gave the
+steady-state code after release at tt, but at ff_hot 4 of the 4 checked
+codes differed from the code before power-down, and at ss_cold the
+operating point of the wake deck failed ("timestep too small" at the first
+time point) with the sleep-forcing switches in place. The ff_hot codes come
+from the same unsettled trim search as the ramp errors and sit at an input
+only half an LSB from a code edge. The ss_cold failure is in the bench. Its
+fix is to start the forcing switches open at the operating point and close
+them only after pd rises. Both stay open.
