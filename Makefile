@@ -43,7 +43,7 @@ clean:
 build/dev/cells.spice: $(NETLISTS)
 	cat $^ > $@
 
-# Block check decks (benches/frontend*.sp, seq_check.sp, enc_check.sp), run in build/check/CORNER
+# Block check decks (benches/frontend*.sp, cmp_decision.sp, seq_check.sp, enc_check.sp), run in build/check/CORNER
 check: netlists header
 	mkdir -p build/check/$(CORNER)
 	cp build/dev/header_$(CORNER).spice build/check/$(CORNER)/header.spice
@@ -53,6 +53,6 @@ check: netlists header
 
 # Schematics and check decks drawn from device and gate tables
 draw:
-	cd scripts/draw && python3 frontend.py && python3 tapsel5.py && python3 seq.py ../../cells/seq.sch && \
+	cd scripts/draw && python3 frontend.py && python3 tapsel5.py && python3 trim_ladder.py && python3 seq.py ../../cells/seq.sch && \
 	python3 enc.py ../../cells/enc.sch && python3 seq_check.py ../../benches/seq_check.sp && \
 	python3 enc_check.py ../../benches/enc_check.sp

@@ -32,7 +32,11 @@ def sndr_db(record, cycles, length=128):
     if math.gcd(cycles, length) != 1 or not 0 < cycles < length // 2:
         raise RecordError(f"{cycles} cycles in {length} samples is not coherent")
 
+    # one-sided power: every bin but DC and Nyquist stands for two of the full spectrum
     spectrum = np.abs(np.fft.rfft(signal - signal.mean())) ** 2
+    spectrum[1:] *= 2.0
+    if length % 2 == 0:
+        spectrum[-1] /= 2.0
     spectrum[0] = 0.0
     carrier = spectrum[cycles]
     rest = spectrum.sum() - carrier
@@ -43,18 +47,17 @@ def sndr_db(record, cycles, length=128):
     return 10.0 * math.log10(carrier / rest)
 
 
-def ramp_figures(record, first_lsb=-1.0, last_lsb=65.0):
+def ramp_figures(record, length, first_lsb=-1.0, last_lsb=65.0):
     """Missing codes, reversals and the smallest inner code width of a linear ramp record.
 
     The ramp runs from first_lsb to last_lsb, in LSB counted from the bottom of
-    code 0, in equal steps. A code width is its count of conversions times the
-    ramp pitch, taken over codes 1 to 62 because the end codes are open.
+    code 0, in length equal steps. A code width is its count of conversions
+    times the ramp pitch, taken over codes 1 to 62 because the end codes are open.
     """
-    codes = np.asarray(record, dtype=float)
-    if codes.ndim != 1 or codes.size < 2:
-        raise RecordError("ramp record is empty or too short")
-    codes = as_codes(codes, codes.size)
-    pitch = (last_lsb - first_lsb) / (codes.size - 1)
+    if length < 2:
+        raise RecordError(f"a ramp of {length} conversions is too short")
+    codes = as_codes(record, length)
+    pitch = (last_lsb - first_lsb) / (length - 1)
     counts = np.bincount(codes, minlength=CODES)
     return {
         "missing_codes": int(np.count_nonzero(counts == 0)),

@@ -35,7 +35,13 @@ INPUT_OF = [("top_n", "top_p"), ("cf_p", "cf_n"), ("cf_p", "cf_n"), ("cf_p", "cf
             ("cf_p", "cf_n"), ("ff_p", "ff_n"), ("ff_p", "ff_n"), ("ff_p", "ff_n")]
 STATES = 5
 TRIM_BITS = 5
-CAL_PERIODS = STATES * TRIM_BITS
+CAL_STEPS = STATES * TRIM_BITS
+
+# Each trial code is held for two periods and read at the end of the second,
+# as the calibration logic drops the first decision after a code change. A
+# code step is not settled by the first strobe after it (benches/trimpath.sp).
+HOLD = 2
+CAL_PERIODS = CAL_STEPS * HOLD
 
 # bootstrap capacitor plates inside the switches
 SWITCHES = ["xboot_p", "xboot_n"] + [f"xfold_{fold}_{side}" for fold in ("cs", "cx", "fs", "fx") for side in "pn"]
@@ -119,9 +125,9 @@ def dc_input(corner, lsb_from_zero):
 # TRIM SEARCH
 
 def trim_search(corner):
-    # The search runs in the bench, outside the IP: one calibration period a
+    # The search runs in the bench, outside the IP: HOLD calibration periods a
     # step, the five states in order, bit 4 down to bit 0. A trial bit is kept
-    # when dec is high at the rising clk_s that ends its period, because a
+    # when dec is high at the rising clk_s that ends its step, because a
     # higher code raises the trip point.
     high, half = corner.vddd, corner.vddd / 2
     lines = [
@@ -146,12 +152,14 @@ def trim_search(corner):
     lines.append("abench_dec [" + " ".join(f"gdec{k}" for k in range(8)) + "] [" +
                  " ".join(f"ddec{k}" for k in range(8)) + "] bench_adc")
 
-    # step register: q_j rises at the start of step j
-    for step in range(CAL_PERIODS + 1):
-        data = "one" if step == 0 else f"q{step - 1}"
-        lines.append(f"abench_q{step} {data} dclk NULL NULL q{step} qb{step} bench_dff")
-    for step in range(CAL_PERIODS):
-        lines.append(f"abench_s{step} [q{step} qb{step + 1}] s{step} bench_and")
+    # period register: q_j rises at the start of period j, and step j spans
+    # periods HOLD j to HOLD j + HOLD - 1
+    for period in range(CAL_PERIODS + 1):
+        data = "one" if period == 0 else f"q{period - 1}"
+        lines.append(f"abench_q{period} {data} dclk NULL NULL q{period} qb{period} bench_dff")
+    for step in range(CAL_STEPS):
+        last = HOLD * step + HOLD - 1
+        lines.append(f"abench_s{step} [q{last} qb{last + 1}] s{step} bench_and")
 
     # trial bits
     for k in range(8):
@@ -167,11 +175,12 @@ def trim_search(corner):
                       f"abench_tr{name} [code{name} codeb{name}] [tr{name} trb{name}] bench_dac"]
 
     # mode pins
-    lines += [f"abench_thr0a [q5 q10] x510 bench_xor",
-              f"abench_thr0b [q15 q20] x1520 bench_xor",
-              f"abench_thr0 [x510 x1520] dthr0 bench_xor",
-              f"abench_thr1 [q10 qb20] dthr1 bench_and",
-              f"abench_mode [qb{CAL_PERIODS} dthr0 dthr1 q20] [cal_src thr0_src thr1_src thr2_src] bench_dac"]
+    state = [HOLD * TRIM_BITS * index for index in range(STATES)]
+    lines += [f"abench_thr0a [q{state[1]} q{state[2]}] x12 bench_xor",
+              f"abench_thr0b [q{state[3]} q{state[4]}] x34 bench_xor",
+              f"abench_thr0 [x12 x34] dthr0 bench_xor",
+              f"abench_thr1 [q{state[2]} qb{state[4]}] dthr1 bench_and",
+              f"abench_mode [qb{CAL_PERIODS} dthr0 dthr1 q{state[4]}] [cal_src thr0_src thr1_src thr2_src] bench_dac"]
     for pin in ("cal", "thr0", "thr1", "thr2"):
         lines.append(f"r{pin} {pin}_src {pin} {SOURCE_OHMS}")
     return lines
@@ -318,7 +327,7 @@ def power_mw(corner, values):
 def search(corner):
     measures = common_mode_measures("cal", 0)
     for k in range(8):
-        when = period_start(TRIM_BITS * STATE_OF[k]) + STROBES[STROBE_OF[k]]
+        when = period_start(HOLD * TRIM_BITS * STATE_OF[k] + 1) + STROBES[STROBE_OF[k]]
         plus, minus = INPUT_OF[k]
         measures += [(f"tp{k}", f"find v(xadc.{plus}) at={when:.4e}"),
                      (f"tn{k}", f"find v(xadc.{minus}) at={when:.4e}")]
@@ -370,23 +379,24 @@ def run_record(corner, kind):
         print(f"power_mw = {np.mean(powers):.4f}")
         print(f"sndr_db = {sndr_db(as_codes(record, RECORD), SINE_CYCLES, RECORD):.3f}")
     else:
-        figures = ramp_figures(record, -1.0, 65.0)
+        figures = ramp_figures(record, RECORD, -1.0, 65.0)
         print(f"min_width_lsb = {figures['min_width_lsb']:.3f}")
         print(f"missing_codes = {figures['missing_codes']}")
         print(f"reversals = {figures['reversals']}")
 
 
 def sleep_forcing(start, stop):
-    # Bench-only switches pull the top plates, flash inputs, ladder taps and
+    # Bench-only loads pull the top plates, flash inputs, ladder taps and
     # bootstrap capacitor plates to VSS, the state of a long sleep (harsher for
     # the bootstrap capacitors, which their precharge switches keep charged),
-    # and let go before pd falls.
+    # and let go before pd falls. They are conductances that ramp with one
+    # control voltage and draw nothing at the operating point, because
+    # hysteresis switches there stopped the ss_cold run at its first time point.
     nodes = ["top_p", "top_n", "cf_p", "cf_n", "ff_p", "ff_n", "rt", "rc", "rch", "rcl", "rf", "rfh", "rfl",
              "tref"] + [f"t{i}" for i in range(32)] + [f"vtrim{k}" for k in range(8)] + SLEEP_NODES
-    lines = [f"vforce force 0 pwl(0 0 {start:.4e} 0 {start + EDGE:.4e} 1 {stop:.4e} 1 {stop + EDGE:.4e} 0)",
-             ".model sleep_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12"]
+    lines = [f"vforce force 0 pwl(0 0 {start:.4e} 0 {start + EDGE:.4e} 1 {stop:.4e} 1 {stop + EDGE:.4e} 0)"]
     for index, node in enumerate(nodes):
-        lines.append(f"sforce{index} xadc.{node} 0 force 0 sleep_switch")
+        lines.append(f"bforce{index} xadc.{node} 0 i=v(force)*v(xadc.{node})/100")
     return lines
 
 

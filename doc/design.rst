@@ -179,6 +179,52 @@ calibration). This raises every presented threshold by 1/8 LSB, about half
 a trim step at the comparators, so that a binary search that ends up to
 one step below its target leaves the trip point centred on it.
 
+Trim path
+---------
+
+Each comparator carries a PMOS MOS-capacitor load on each latch output.
+The load on ``op`` takes its gate from the comparator's own tap selector,
+and the load on ``on`` takes its gate from ``tref``, which every comparator
+shares. Both gates are held on 180 fF cap_cmim hold capacitors. The
+capacitors keep the gates still while the outputs fall, which sets the trim
+strength, and without them the span shrinks to about 30 mV.
+
+The refresh switches that join each hold capacitor to its tap are driven
+from the inverted strobe inside the comparator. They open before the
+outputs move and close through a weak pull-up shortly after the strobe
+falls. The charge that a falling output pushes onto its gate returns to
+the same gate when the output resets, and no decision-dependent charge
+reaches the shared taps. A switch driven from the integration node, as in the first
+circuit, turned back on as its source was pushed down and pumped charge
+into the ladder at every decision.
+
+The ladder has two strings on one power-down signal:
+
+- The reference string (about 50 uA) carries the reference taps of the
+  comparators, each decoupled by 97 fF against kickback.
+- The trim string (8 kOhm, about 150 uA) carries the 32 trim taps and no
+  capacitor. Its taps are about 2 kOhm. Decoupled taps on one string with
+  the reference taps made every code step settle over several periods,
+  because the trim taps followed the slow recovery of the decoupled nodes.
+- tref sits on the reference string. The eight hold capacitors behind it
+  would otherwise move it at every code step.
+
+The tap selectors use 6 um NMOS devices, because the upper trim taps sit
+near 0.42 V at ss and 1.08 V, where a pass device has little overdrive.
+
+A code change settles within two periods but not within the 2.8 ns reset
+of the coarse sign that follows it. The trim-path bench
+(``make bench BENCH=trimpath``) sweeps one comparator's code over its 32
+values and then steps it through a binary search, with the code changing
+as the strobe falls. It prints the gate voltage at the first and second
+strobes after each step against its settled value, in codes. The
+calibration logic drops the first decision after each code change.
+
+The latch outputs feed their output inverters' sources crosswise, so
+``dp`` rises only when ``on`` is low and ``op`` high, and the other way
+round. Both rails stay low while the latch outputs fall together, and the
+sequencer, which moves the DAC on the rails, never sees both high.
+
 Power-down
 ----------
 
@@ -200,7 +246,9 @@ rules, which the converter's ports fix:
   comparator's ``dec`` is high with the trial code, because a higher code
   raises the trip point.
 - Each search step takes a majority of three decisions, read at the rising
-  edge of clk_s that ends each calibration conversion.
+  edge of clk_s that ends each calibration conversion. The first
+  conversion after a code change is dropped, because a code step is not
+  settled by the first strobe after it.
 - The search starts only after pd has been low for 50 ns, and starts again
   from the first state if pd rises before it ends. The codes are held
   through power-down afterwards.

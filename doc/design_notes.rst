@@ -116,26 +116,71 @@ Trim code not settled at the strobe after a code change
 
 The first converter run converted a 63/128 fs sine at 30.4 dB at tt
 (schematic, benches/converter.py sndr, run outside signoff). Near mid-scale
-the coarse sign decided 0 for an input of +1.5 LSB, 26.6 mV on the top
-plates. The trim bench puts the sign comparator's trip point at 2.2 mV for
-code 16 and about 34 mV for code 24, with steps of 3.9 mV (schematic,
-benches/trim.py at tt), and the bench-side search had stored code 24
-against a presented target of 7.9 mV. Held on DC pins in calibration state
-0, code 24 decides 0 as it should (schematic, one-off run). In the search
-the selected trim voltage of a comparator creeps over several periods after
-each code change (0.164, 0.252, 0.322, 0.338 V in four steps of one run),
-because the five NMOS pass devices of the tap selector pass taps near
-0.4 V with little overdrive and charge the 25 fF MOS-capacitor gate slowly.
-Each search step is read 3.3 ns after its code changed, so the search
-keeps bits that a settled code would reject and stores codes up to 8 steps
-off. This is the case that the review row on trim settling predicted.
+the coarse sign decided 0 for an input of +1.5 LSB, and the bench-side
+search had stored code 24 against a presented target of 7.9 mV, where the
+trim bench puts code 24 at about 34 mV. Each comparator held its trim gate
+on a 0.38 pF hold capacitor, refreshed through a 1 um switch driven from
+the integration node, behind five 1.5 um NMOS devices of the tap selector
+and a tap of about 5.5 kOhm. A code step from 16 to 24 was two thirds
+unsettled at the first strobe at tt. Three further faults slowed it:
 
-The fix is in the trim path: a tap selector that settles within about
-1 ns (wider or complementary pass devices, or trim taps nearer VSS, where
-NMOS devices conduct well), checked by a bench that steps a code and reads
-the trip point at the next strobe. A search that holds each trial code for
-two periods and reads the second would hide the fault rather than fix it,
-and costs 25 periods a converter bench.
+- The refresh switch turned back on during the decision, when the falling
+  output pushed its source below the gate, and pumped charge into the
+  ladder at every decision.
+- The trim taps shared one string with the decoupled reference taps and
+  followed their slow recovery for several periods.
+- tref sat on the trim string with the eight hold capacitors behind it
+  (0.78 pF), so every code step moved it too.
+
+The refresh switches are now 3 um and driven from an inverted strobe
+inside the comparator. The trim taps have their own 8 kOhm string without
+capacitors, tref moved to the reference string, and the selectors use 6 um
+devices. The hold capacitors stay, because without them the gate follows
+the output and the span falls to about 30 mV. They are now 180 fF, which
+the faster latch of the next note needs for its span. In the trim-path
+bench (schematic, ``make bench BENCH=trimpath``) the largest step of a
+binary search is 0.93 of a code short at the first strobe at tt, 1.87 at
+ss_cold and 0.61 at ff_hot, and within 0.1 of a code at the second strobe.
+At ss and 1.08 V the top taps sit near 0.42 V, where the selector has
+little overdrive. The calibration logic therefore drops the first decision
+after each code change, and the bench-side search holds each trial code
+for two periods and reads the second.
+
+Latch outputs read as two decisions
+-----------------------------------
+
+With the trim settled better, the ramp at tt (schematic,
+benches/converter.py ramp, run outside signoff) had no missing codes but
+four reversals, isolated codes 4 to 16 away from their neighbours, and the
+sine gave 25.8 dB. In one of these conversions the coarse flash input sat
+1 mV from the upper comparator's threshold. Both latch outputs fell
+together to about 0.45 V and stayed there for about 0.5 ns before one of
+them recovered. Both output inverters switched during that time, so the
+sequencer saw both rails of the comparator high and moved the DAC twice.
+The comparator deck (schematic, ``make check DECK=cmp_decision`` on the
+first comparator at tt) shows the losing rail rising to 1.20 V at a 1 mV
+input and to 1.15 V at 30 mV.
+
+Each output inverter now takes its supply from the other latch output, so
+a rail rises only when its own output is low and the other is high. With
+honest rails a decision at 1 mV took 1.16 ns at tt, too long for the 1.6 ns
+strobe spacing, because the long NMOS latch (8 um by 0.6 um) loaded the
+outputs with about 40 fF of gate. The latch devices are now short (NMOS
+3 um by 0.2 um, PMOS 4 um by 0.2 um), and the hold capacitors went from
+97 fF to 180 fF to keep the trim span. The comparator deck (schematic,
+``make check DECK=cmp_decision``) now gives a losing rail below 10 mV at
+every corner and the winning rail at half the supply after these times:
+
+======== ======= =======
+corner   30 mV   1 mV
+======== ======= =======
+tt       0.48 ns 0.69 ns
+ss_cold  0.66 ns 1.06 ns
+ff_hot   0.44 ns 0.63 ns
+======== ======= =======
+
+At ss_cold a decision at 1 mV is still longer than the 0.8 ns that the
+strobe spacing allows.
 
 Wake bench at the corners
 -------------------------
@@ -146,6 +191,7 @@ codes differed from the code before power-down, and at ss_cold the
 operating point of the wake deck failed ("timestep too small" at the first
 time point) with the sleep-forcing switches in place. The ff_hot codes come
 from the same unsettled trim search as the ramp errors and sit at an input
-only half an LSB from a code edge. The ss_cold failure is in the bench. Its
-fix is to start the forcing switches open at the operating point and close
-them only after pd rises. Both stay open.
+only half an LSB from a code edge. The ss_cold failure is in the bench. The
+forcing elements are now conductances scaled by one control voltage, which
+is zero at the operating point and rises only after pd rises, in place of
+hysteresis switches.

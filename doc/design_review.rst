@@ -5,9 +5,11 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, and later by a second reading of the plan.
 Each row is a fault that a concrete case showed, with its fix and the run
 of this project that covers it. Rows 1 to 8 come from the first review,
-rows 9 to 13 from a second reading of the plan, and rows 14 to 19 from the
+rows 9 to 13 from a second reading of the plan, rows 14 to 19 from the
 review of the changed plan (strobe times, flash-input resets, DAC groups,
-calibration states and the half-step raise), which had only the
+calibration states and the half-step raise), and rows 20 to 23 from the
+review of the changed trim path (two ladder strings, refresh switches
+driven from the inverted strobe). Each of those reviews had only the
 requirements and the plan.
 
 .. list-table::
@@ -167,8 +169,10 @@ requirements and the plan.
        edge that ends a step and the next strobe, which a bench with settled
        pins never exercises.
      - hides a failure
-     - The bench-side search changes the trim pins at the clk_s edge and
-       strobes 3.3 ns later in one transient, as the logic will.
+     - The bench-side search changes the trim pins at the clk_s edge in one
+       transient, as the logic will. It reads each code at its second
+       period, because the first strobe after a change is not settled
+       (row 20).
      - trim search of every converter bench
    * - 19
      - The relation of the top plates to the bottom-plate levels was
@@ -178,3 +182,39 @@ requirements and the plan.
      - The design notes now count Δb from the neutral pattern, say which c1
        is meant, and mark codes 5 to 7 as unused.
      - none needed
+   * - 20
+     - The settling of a code step was argued from the 2 kOhm tap alone.
+       At ss and 1.08 V the five selector devices pass the top taps with
+       about 0.15 V of overdrive, so the whole path is about 4 kOhm into
+       122 fF, and a step from 24 to 28 is still about a third unsettled
+       at the coarse sign's next strobe.
+     - blocks calibration at ss_cold
+     - Open. The refresh switches are 3 um and the selector devices 6 um.
+       The residue at the first strobe is printed by the trim-path deck at
+       every corner and stays listed in signoff/pending.
+     - trimpath bench (``make bench BENCH=trimpath``), goals in signoff/adc.toml
+   * - 21
+     - No converter bench converts right after a code step. The logic's
+       majority of three takes its first vote 2.8 ns after the change, so
+       an unsettled step biases one vote of three.
+     - costs margin
+     - The calibration logic drops the first decision after each code
+       change. The bench-side search holds each trial code for two periods
+       and reads the second.
+     - calibration logic bench (not built yet)
+   * - 22
+     - tref carried the eight hold capacitors (0.78 pF) through closed
+       refresh switches on the trim string, so every code step moved tref
+       with a time constant of about 1.5 ns.
+     - costs margin
+     - tref moved to the reference string, away from the trim taps.
+     - trimpath bench, which loads tref with the other seven hold
+       capacitors
+   * - 23
+     - The refresh switch closes one inverter delay after the strobe falls,
+       while a fallen output is still rising, so part of its kick reaches
+       the tap.
+     - costs margin (0.2 mV at the input)
+     - The inverter's pull-up is 0.3 um, which delays the close. The trim-path
+       deck shows what is left at the first strobe.
+     - trimpath bench

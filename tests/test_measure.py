@@ -37,6 +37,12 @@ def test_sndr_of_ideal_six_bit_quantizer():
     assert 36.0 < sndr_db(record, CYCLES) < 39.5
 
 
+def test_sndr_weights_a_nyquist_spur_once():
+    spur = 0.5 * np.cos(np.pi * np.arange(N))
+    record = tone(10.0, CYCLES) + spur
+    assert sndr_db(record, CYCLES) == pytest.approx(10 * math.log10(50.0 / 0.25), abs=1e-6)
+
+
 def test_sndr_rejects_truncated_record():
     with pytest.raises(RecordError):
         sndr_db(tone(10.0, CYCLES)[:-1], CYCLES)
@@ -63,7 +69,7 @@ def ideal_ramp(count=128, first=-1.0, last=65.0):
 
 
 def test_ideal_ramp_has_every_code():
-    figures = ramp_figures(ideal_ramp())
+    figures = ramp_figures(ideal_ramp(), N)
     assert figures["missing_codes"] == 0
     assert figures["reversals"] == 0
     assert figures["pitch_lsb"] == pytest.approx(66 / 127)
@@ -75,15 +81,15 @@ def test_ramp_counts_missing_codes():
     codes[codes == 20] = 21
     codes[codes == 41] = 40
     codes[codes == 42] = 43
-    assert ramp_figures(codes)["missing_codes"] == 3
+    assert ramp_figures(codes, N)["missing_codes"] == 3
 
 
 def test_ramp_counts_reversals_not_their_size():
     codes = ideal_ramp()
     codes[50] = codes[49] - 5
-    assert ramp_figures(codes)["reversals"] == 1
+    assert ramp_figures(codes, N)["reversals"] == 1
     codes[90] = codes[89] - 1
-    assert ramp_figures(codes)["reversals"] == 2
+    assert ramp_figures(codes, N)["reversals"] == 2
 
 
 def test_ramp_smallest_width_in_either_order():
@@ -91,16 +97,33 @@ def test_ramp_smallest_width_in_either_order():
     wide_first = [0] * 3 + [1] * 4 + [2] * 1 + list(range(3, 64)) + [63]
     wide_last = [0] * 3 + [1] * 1 + [2] * 4 + list(range(3, 64)) + [63]
     for codes in (wide_first, wide_last):
-        figures = ramp_figures(codes, first_lsb=0.0, last_lsb=pitch * (len(codes) - 1))
+        figures = ramp_figures(codes, len(codes), first_lsb=0.0, last_lsb=pitch * (len(codes) - 1))
         assert figures["min_width_lsb"] == pytest.approx(pitch)
     wide = [0] * 3 + [1] * 4 + [2] * 2 + [c for c in range(3, 64) for _ in range(3)]
-    assert ramp_figures(wide, 0.0, len(wide) - 1.0)["min_width_lsb"] == pytest.approx(2.0)
+    assert ramp_figures(wide, len(wide), 0.0, len(wide) - 1.0)["min_width_lsb"] == pytest.approx(2.0)
+
+
+def test_ramp_counts_missing_end_codes():
+    codes = ideal_ramp()
+    codes[codes == 0] = 1
+    assert ramp_figures(codes, N)["missing_codes"] == 1
+    codes[codes == 63] = 62
+    assert ramp_figures(codes, N)["missing_codes"] == 2
+
+
+def test_ramp_rejects_truncated_record():
+    with pytest.raises(RecordError):
+        ramp_figures(ideal_ramp(100, -1.0, 65.0 - 28 * 66 / 127), N)
+    with pytest.raises(RecordError):
+        ramp_figures(ideal_ramp()[:-1], N)
 
 
 def test_ramp_rejects_garbled_records():
     for bad in ([], [5], [1, 2, 64], [1, 2.5, 3], [1, float("nan"), 3], [-1, 0, 1]):
         with pytest.raises(RecordError):
-            ramp_figures(bad)
+            ramp_figures(bad, len(bad))
+        with pytest.raises(RecordError):
+            ramp_figures(bad, N)
 
 
 def test_as_codes_rejects_wrong_length():

@@ -58,6 +58,14 @@ def test_one_large_step_and_one_reversal_are_found(where):
     assert trim.reversals(table) == 1
 
 
+@pytest.mark.parametrize("code", [1, 31])
+def test_largest_step_at_either_end_of_the_codes(code):
+    table = ramp_table()
+    table[5, code:] += 2.5
+    assert trim.step_max_mv(table) == pytest.approx(6.5)
+    assert trim.reversals(table) == 0
+
+
 def test_reversal_within_resolution_is_not_counted():
     table = ramp_table()
     table[4, 12] = table[4, 13] + 0.2

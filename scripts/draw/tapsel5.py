@@ -2,7 +2,7 @@ import os
 import sys
 from schematic import Sch
 
-W, L = sys.argv[1] if len(sys.argv) > 1 else "1.5u", "0.13u"
+W, L = sys.argv[1] if len(sys.argv) > 1 else "6u", "0.13u"
 sch = Sch(columns=16)
 for i in range(32):
     sch.pin("ipin", f"t{i}")
@@ -20,7 +20,7 @@ for bit in range(5):
     merged = [f"n{bit + 1}_{j}" for j in range(len(nodes) // 2)] if bit < 4 else ["out"]
     for j, node in enumerate(nodes):
         gate = f"b{bit}" if j % 2 else f"bb{bit}"
-        note = "NMOS passes the low trim taps with full gate drive" if bit == 0 and j == 0 else None
+        note = "NMOS for the low trim taps, 6 um so a code step settles within one reset at ss and 0 C" if bit == 0 and j == 0 else None
         sch.mos("nmos", f"M{bit}_{j}", merged[j // 2], gate, node, "vss", W, L, note=note)
     nodes = merged
 sch.text("Drawn by scripts/draw/tapsel5.py. Change the script, not this file.", 0, -640)

@@ -1,0 +1,62 @@
+import os
+import sys
+from schematic import Sch
+
+SHEET = 260.0  # rppd ohms a square
+REFERENCE_OHMS = 22800.0
+TRIM_OHMS = 8000.0
+
+# tap voltages as fractions of vdd
+REFERENCE = [("rch", 0.8413), ("rfh", 0.8193), ("rf", 0.8145), ("rfl", 0.8097), ("rc", 0.7978), ("rt", 0.7755),
+             ("rcl", 0.7543), ("tref", 0.3078)]  # tref a fifth of a step above t15, which centres the trim at tt
+TRIM = [0.1977, 0.2072, 0.2161, 0.2247, 0.2329, 0.2409, 0.2485, 0.2559, 0.2631, 0.2699, 0.2765, 0.2828, 0.2889,
+        0.2948, 0.3005, 0.3068, 0.3126, 0.3185, 0.3242, 0.3297, 0.3350, 0.3401, 0.3450, 0.3498, 0.3545, 0.3590,
+        0.3634, 0.3678, 0.3720, 0.3761, 0.3802, 0.3841]
+
+
+def size(ohms):
+    squares = ohms / SHEET
+    width = 10.0 if squares < 0.5 else 4.0 if squares < 2.0 else 2.0 if squares < 8.0 else 1.0
+    return f"{width:g}u", f"{squares * width:.3f}u"
+
+
+sch = Sch(columns=8)
+for net in ("vdd", "vss"):
+    sch.pin("iopin", net)
+sch.pin("ipin", "pd")
+for i in range(32):
+    sch.pin("opin", f"t{i}")
+for net in ("tref", "rt", "rc", "rch", "rcl", "rf", "rfh", "rfl"):
+    sch.pin("opin", net)
+
+# REFERENCE STRING
+sch.mos("pmos", "MPD", "top", "pd", "vdd", "vdd", "8u", "0.13u", note="power-down switch, small against the string")
+sch.cpara("CWTOP", "top", "vss", "5f", note="wire")
+chain = [("top", 1.0)] + REFERENCE + [("vss", 0.0)]
+for k, ((upper, high), (lower, low)) in enumerate(zip(chain, chain[1:])):
+    w, l = size((high - low) * REFERENCE_OHMS)
+    note = {0: "reference taps, fractions of vdd like the full scale",
+            len(chain) - 3: "tref here, away from the trim taps, because the eight hold capacitors behind it "
+                            "would slow every code step on the trim string",
+            len(chain) - 2: "about 50 uA"}.get(k)
+    sch.res(f"RR{k}", upper, lower, "vss", w, l, note=note)
+for name, _ in REFERENCE[:-1]:
+    note = "97 fF against comparator kickback" if name == "rch" else None
+    sch.cap(f"C{name}", name, "vss", "8u", "8u", note=note)
+
+# TRIM STRING
+sch.mos("pmos", "MPT", "ttop", "pd", "vdd", "vdd", "16u", "0.13u",
+        note="own string without capacitors, so the hold charge of a code step settles within one reset")
+sch.cpara("CWTTOP", "ttop", "vss", "5f", note="wire")
+taps = [(f"t{i}", TRIM[i]) for i in range(31, -1, -1)]
+chain = [("ttop", 1.0)] + taps + [("vss", 0.0)]
+for k, ((upper, high), (lower, low)) in enumerate(zip(chain, chain[1:])):
+    w, l = size((high - low) * TRIM_OHMS)
+    note = {0: "8 kOhm in all, 150 uA, for taps of about 2 kOhm",
+            1: "tap spacing follows the measured trim slope for even steps",
+            len(chain) - 2: "lowest trim tap, 0.2 vdd"}.get(k)
+    sch.res(f"RT{k}", upper, lower, "vss", w, l, note=note)
+
+sch.text("Drawn by scripts/draw/trim_ladder.py. Change the script, not this file.", 0, -640)
+sch.write(sys.argv[1] if len(sys.argv) > 1 else
+          os.path.join(os.path.dirname(os.path.abspath(__file__)), "../../cells/trim_ladder.sch"))
