@@ -107,7 +107,7 @@ Sequencer over its device budget
 The sequencer holds 250 MOS devices against 130, because power-down forces
 every u and d group low while the u group of one side must otherwise be the
 complement of the d group of the other side, so every pair needs its own
-gates. With it, adc_core holds 1234 MOS devices against the 1000 of the
+gates. With it, adc_core holds 1269 MOS devices against the 1000 of the
 CPU budget. Sharing one output for the c1 and r16 groups of both sides and
 tying r17 inside the DAC would save about 8 devices. This stays open.
 
@@ -138,9 +138,9 @@ capacitors, tref moved to the reference string, and the selectors use 6 um
 devices. The hold capacitors stay, because without them the gate follows
 the output and the span falls to about 30 mV. They are now 180 fF, which
 the faster latch of the next note needs for its span. In the trim-path
-bench (schematic, ``make bench BENCH=trimpath``) the largest step of a
-binary search is 0.93 of a code short at the first strobe at tt, 1.87 at
-ss_cold and 0.61 at ff_hot, and within 0.1 of a code at the second strobe.
+bench (schematic, CI run of commit fc4bd37) the largest step of a binary
+search is 0.91 of a code short at the first strobe at tt, 1.74 at ss_cold
+and 0.61 at ff_hot, and 0.09, 0.33 and 0.04 of a code short at the second.
 At ss and 1.08 V the top taps sit near 0.42 V, where the selector has
 little overdrive. The calibration logic therefore drops the first decision
 after each code change, and the bench-side search holds each trial code
@@ -194,4 +194,28 @@ from the same unsettled trim search as the ramp errors and sit at an input
 only half an LSB from a code edge. The ss_cold failure is in the bench. The
 forcing elements are now conductances scaled by one control voltage, which
 is zero at the operating point and rises only after pd rises, in place of
-hysteresis switches.
+hysteresis switches. In the CI run of commit fc4bd37 (schematic) the wake
+deck ran at every corner and gave the steady-state code after release at
+tt and ff_hot. At ss_cold all four checked codes were wrong, from the
+miscalibration at ss_cold of the next note.
+
+Calibration and trim span at the corners
+----------------------------------------
+
+The CI run of commit fc4bd37 (schematic) met SNDR (36.4 dB) and the ramp
+at tt, but the ramp at ss_cold missed 14 codes with 16 reversals, and the
+ramp at ff_hot missed one code. At ss_cold the search printed a presented
+target of 0.0 mV for the fine outer comparators f0 and f2, where tt shows
+-11.1 and +14.2 mV. In calibration the fine fold closes on the fine sign's
+decision, which takes more than 1 ns for a small input at ss_cold, so the
+fine flash strobes before its inputs have joined the DAC and f0 and f2 are
+trimmed to zero. The common mode of the top plates in conversion was
+0.82 V at ss_cold against 0.91 V in calibration, which also moves every
+trimmed trip point. Both stay open.
+
+The trim bench of the same run gave steps of at most 4.49 mV everywhere,
+but the low end of the span reached only -36.4 mV at tt, -38.9 mV at
+ss_cold and -18.4 mV at ff_hot, and the mismatch samples reached -0.9 to
++18.5 mV at their worst. The short latch devices of the faster comparator
+(0.6 um2 each) add offset that the span cannot cover, and the span shrinks
+at ff_hot. This stays open.

@@ -23,24 +23,28 @@ The design, its nets, clocks, DAC groups and calibration states are in [doc/desi
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet) and come from the sign-off run of `.ci/run` on a clean clone of commit c95950a (the CI run), except where a row names another run. The circuit of that commit is the one committed here.
+All figures are from the schematic (no layout is drawn yet). They come from the sign-off run of `.ci/run` on a clean clone of commit fc4bd37 (the CI run), whose circuits, benches and measurement code are the ones committed here. Only the project's own trim-path rows, the pending list and the documents changed after it.
 
 | figure | specification | result | corner | run |
 | --- | --- | --- | --- | --- |
-| SNDR, 128 coherent conversions of a 63/128 fs sine | 35 dB or more | 26.9 dB, unmet | tt | CI run |
-| total power at 100 MS/s | 1.8 mW or less | 0.91 mW | tt | CI run |
-| ramp of 128 conversions: missing codes, reversals | none, none | 9 and 4, unmet | tt | CI run |
-| | | 30 and 3, unmet | ss_cold | CI run |
-| | | 6 and 14, unmet | ff_hot | CI run |
-| wrong codes 50 ns or more after power-down release | none | 0 | tt | CI run |
-| | | 4, unmet | ff_hot | CI run |
-| | | not measured (operating point fails) | ss_cold | CI run |
-| trim range, worst comparator | -40 to +40 mV or wider | -81.7 to +63.2 mV | tt | CI run |
-| largest trim step | 5 mV or less | 7.1 mV, unmet | tt | CI run |
-| power-down current of vdda | 10 uA or less | 1.17 uA | ff_hot | `make bench BENCH=pdcurrent CORNER=ff_hot` on commit 9e67e38 |
-| CPU time a conversion (1234 MOS devices) | | 26 to 28 s | tt, ss_cold | CI run |
+| SNDR, 128 coherent conversions of a 63/128 fs sine | 35 dB or more | 36.4 dB | tt | CI run |
+| total power at 100 MS/s | 1.8 mW or less | 1.04 mW | tt | CI run |
+| ramp of 128 conversions: missing codes, reversals | none, none | 0 and 0 | tt | CI run |
+| | | 14 and 16, unmet | ss_cold | CI run |
+| | | 1 and 0, unmet | ff_hot | CI run |
+| wrong codes 50 ns or more after power-down release | none | 0 | tt, ff_hot | CI run |
+| | | 4, unmet | ss_cold | CI run |
+| trim range, worst comparator | -40 to +40 mV or wider | -36.4 to +52.0 mV, unmet | tt | CI run |
+| | | -38.9 to +45.0 mV, unmet | ss_cold | CI run |
+| | | -18.4 to +41.1 mV, unmet | ff_hot | CI run |
+| | | -0.9 to +18.5 mV at the worst of 8 mismatch samples, unmet | tt | CI run |
+| largest trim step | 5 mV or less | 3.96, 3.40, 3.67 mV; 4.49 mV on the samples | tt, ss_cold, ff_hot | CI run |
+| power-down current of vdda | 10 uA or less | 1.24 uA (vddd draws 182 uA) | ff_hot | CI run |
+| trim-path gate error after a code step, first strobe (own row, 0.12) | | 0.91, 1.74, 0.61 of a code, unmet | tt, ss_cold, ff_hot | CI run |
+| trim-path gate error after a code step, second strobe (own row, 0.1) | | 0.09, 0.33, 0.04 of a code | tt, ss_cold, ff_hot | CI run |
+| CPU time a conversion (1269 MOS devices) | | 17 to 19 s | every corner | CI run |
 
-The converter misses SNDR and the ramp because its trim search reads each step before the selected trim voltage has settled (see the design notes). Everything that is unmet or not built yet is listed in `signoff/pending` with its reason.
+SNDR and the ramp are met at tt. At ss_cold a comparator needs more than 1 ns for a small input, so in calibration the fine fold closes after the fine flash strobe and the fine outer comparators are trimmed to the wrong threshold. The trim span is short at the low end and too narrow for the offsets of the mismatch samples. The design notes give the causes, and everything that is unmet or not built yet is listed in `signoff/pending` with its reason.
 
 ## Running it
 
@@ -56,7 +60,9 @@ and the tests, which CI runs first:
 
 `bash .ci/run` builds the netlists, runs the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
-The CI run took about 100 minutes of wall time on eight cores, which misses the 30-minute aim of the specification. Each converter bench simulates 1234 MOS devices for about 170 periods at 26 to 28 CPU seconds a period, and four of them (one sndr and three ramps) run beside three wake runs and eleven trim runs. For the same reason the planted trim fault is not run in CI yet.
+The CI run took 62 minutes of wall time on eight cores (sign-off 59 minutes), which misses the 30-minute aim of the specification. Each converter bench simulates 1269 MOS devices, first for a trim search of 50 calibration periods in one transient and then for its record in eight parallel segments, at 17 to 19 CPU seconds a period. Four of them (one sndr and three ramps) run beside three wake runs, eleven trim runs and the planted crossed-tap fault on the trim-path bench.
+
+The project uses the IHP SG13G2 kit installed under `$PDK_ROOT` (`/opt/pdk/ihp-sg13g2`) and the `signoff` command installed on the machine's path.
 
 ## Layout of the repository
 
@@ -64,7 +70,7 @@ The CI run took about 100 minutes of wall time on eight cores, which misses the 
 | --- | --- |
 | cells | xschem leaf cells: cmp, tapsel5, trim_ladder, fine_ladder, bootsw, foldsw, dac_driver, cdac, seq, enc |
 | spice | the levels above them: cmp_array, dac, adc_core |
-| benches | converter benches (sndr, ramp, wake), the trim bench, the power-down deck and the block check decks |
+| benches | converter benches (sndr, ramp, wake), the trim and trim-path benches, the power-down deck and the block check decks |
 | adc | measurement code: SNDR, code density, trim figures |
 | tests | pytest cases of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
 | signoff | the configuration, the copy of the locked limits, and the pending list |
