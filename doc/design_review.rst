@@ -10,7 +10,8 @@ review of the changed plan (strobe times, flash-input resets, DAC groups,
 calibration states and the half-step raise), and rows 20 to 23 from the
 review of the changed trim path (two ladder strings, refresh switches
 driven from the inverted strobe). Each of those reviews had only the
-requirements and the plan.
+requirements and the plan. Rows C1 to C12 come from the review of the
+first circuit.
 
 .. list-table::
    :header-rows: 1
@@ -218,3 +219,63 @@ requirements and the plan.
      - The inverter's pull-up is 0.3 um, which delays the close. The trim-path
        deck shows what is left at the first strobe.
      - trimpath bench
+   * - C1
+     - A trim code step held on a 0.38 pF capacitor behind five pass devices was two thirds unsettled at the first strobe at tt, so the search stored codes up to 8 steps off.
+     - blocks SNDR
+     - Partly fixed: own trim string, strobe-timed refresh, 6 um selectors. The first strobe is still 0.61 to 1.74 codes off, so the bench search and the logic read the second.
+     - trimpath rows trimpath_residual_first and trimpath_residual_second (pending)
+   * - C2
+     - Trim steps up to 7.1 mV and a span that moves with the corner.
+     - blocks the trim rows
+     - Steps now at most 4.49 mV. The span and its centring are open.
+     - trim rows at every corner and sample (trim_low pending)
+   * - C3
+     - Kickback left on floating nodes by the flash strobes depends on the decisions.
+     - costs margin
+     - Open.
+     - none yet (kickback_bench pending)
+   * - C4
+     - Fold-switch gate oxide sees 2.33 V at ff_hot.
+     - device stress
+     - Open.
+     - none yet
+   * - C5
+     - adc_core over 1000 MOS devices and about 28 CPU seconds a conversion.
+     - sets CI time
+     - Open at 1269 devices. CPU is now 17 to 19 s a conversion and CI 62 minutes.
+     - every converter bench prints cpu_s_per_conversion
+   * - C6
+     - No estimated wire loads above the leaf cells.
+     - hides a failure
+     - Open.
+     - none yet
+   * - C7
+     - Schematics written by scripts and joined only by labels.
+     - misleads a reader
+     - Open. trim_ladder.sch now has its drawing script.
+     - none yet
+   * - C8
+     - Wake fails at ss_cold (operating point) and ff_hot.
+     - blocks the wake row
+     - The bench forces sleep nodes through conductances. ff_hot now passes; ss_cold gives 4 wrong codes from its calibration.
+     - wake rows (pending at ss_cold)
+   * - C9
+     - A decision near the trip point left a rail at mid-supply.
+     - blocks SNDR
+     - Output buffers fed from the other latch output, short latch devices. A 1 mV decision takes 0.69 ns at tt and 1.06 ns at ss_cold.
+     - benches/cmp_decision.sp (comparator_decision pending)
+   * - C10
+     - The planted trim fault does not run in CI.
+     - hides a failure
+     - Aimed at the trimpath bench and run in CI.
+     - fault tapsel5_crossed_taps, caught by trimpath_gate_reversals
+   * - C11
+     - The measurement tests miss a truncated ramp, end codes and the Nyquist weight.
+     - hides a failure
+     - Expected ramp length passed in, Nyquist bin weighted once, tests added.
+     - make test
+   * - C12
+     - The logic supply draws 182 uA asleep at ff_hot.
+     - costs power
+     - Open.
+     - pdcurrent bench prints iddd_ua
