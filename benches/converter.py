@@ -385,16 +385,18 @@ def run_record(corner, kind):
         print(f"reversals = {figures['reversals']}")
 
 
-def sleep_forcing(start, stop):
+def sleep_forcing(corner, start, stop):
     # Bench-only loads pull the top plates, flash inputs, ladder taps and
     # bootstrap capacitor plates to VSS, the state of a long sleep (harsher for
-    # the bootstrap capacitors, which their precharge switches keep charged),
-    # and let go before pd falls. They are conductances that ramp with one
-    # control voltage and draw nothing at the operating point, because
-    # hysteresis switches there stopped the ss_cold run at its first time point.
+    # the bootstrap capacitors, which their precharge switches keep charged).
+    # They are conductances that ramp with a window from start to stop and
+    # with pd itself, so they draw nothing at the operating point, close only
+    # once pd is high and open before pd falls. Hysteresis switches closed at
+    # the operating point stopped the ss_cold run at its first time point.
     nodes = ["top_p", "top_n", "cf_p", "cf_n", "ff_p", "ff_n", "rt", "rc", "rch", "rcl", "rf", "rfh", "rfl",
              "tref"] + [f"t{i}" for i in range(32)] + [f"vtrim{k}" for k in range(8)] + SLEEP_NODES
-    lines = [f"vforce force 0 pwl(0 0 {start:.4e} 0 {start + EDGE:.4e} 1 {stop:.4e} 1 {stop + EDGE:.4e} 0)"]
+    lines = [f"vwindow window 0 pwl(0 0 {start:.4e} 0 {start + EDGE:.4e} 1 {stop:.4e} 1 {stop + EDGE:.4e} 0)",
+             f"bforce force 0 v=v(window)*max(0,min(1,v(pd)/{corner.vddd}))"]
     for index, node in enumerate(nodes):
         lines.append(f"bforce{index} xadc.{node} 0 i=v(force)*v(xadc.{node})/100")
     return lines
@@ -411,7 +413,7 @@ def run_wake(corner):
     pd_lines = [f"vpd pd_src 0 pwl(0 0 {pd_rise:.4e} 0 {pd_rise + EDGE:.4e} {corner.vddd} "
                 f"{release:.4e} {corner.vddd} {release + EDGE:.4e} 0)",
                 f"rpd pd_src pd {SOURCE_OHMS}"]
-    force = sleep_forcing(pd_rise + 10e-9, release - 10e-9)
+    force = sleep_forcing(corner, pd_rise + 10e-9, release - 10e-9)
     measures = code_measures(awake - 1, 1) + code_measures(first_checked, checked)
     text = deck(corner, dc_input(corner, 0.5), periods, trim_pins(corner, codes), pd_lines, force, measures)
     values = Run(corner, "wake", text, measures).values()
