@@ -3,7 +3,8 @@
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := cmp tapsel5 trim_ladder fine_ladder bootsw foldsw dac_driver cdac seq enc
+GATES := inv_1 inv_2 inv_4 inv_8 inv_32 nand2_1 nand2_2 nand2_4 nand2_6 nand3_4 nor2_1 nor2_2 nor2_8 nor3_1 aoi21_2 aoi21_4 aoi22_2 aoi22_4 oai21_2 oai21_4 oai211_4 tinv_1 tiehi tg_1
+CELLS := cmp tapsel5 trim_ladder fine_ladder bootsw foldsw dac_driver cdac $(GATES)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/adc.toml
 CORNER ?= tt
@@ -51,8 +52,6 @@ check: netlists header
 	cd build/check/$(CORNER) && ngspice -b $(abspath benches/$(DECK).sp) > $(DECK).log 2>&1
 	grep -E '^[a-z_0-9.]+ = ' build/check/$(CORNER)/$(DECK).log
 
-# Schematics and check decks drawn from device and gate tables
+# Schematics drawn from device tables
 draw:
-	cd scripts/draw && python3 frontend.py && python3 tapsel5.py && python3 trim_ladder.py && python3 seq.py ../../cells/seq.sch && \
-	python3 enc.py ../../cells/enc.sch && python3 seq_check.py ../../benches/seq_check.sp && \
-	python3 enc_check.py ../../benches/enc_check.sp
+	cd scripts/draw && python3 frontend.py && python3 tapsel5.py && python3 trim_ladder.py

@@ -11,7 +11,7 @@ sys.path.insert(0, os.getcwd())
 from adc.measure import RecordError, as_codes, ramp_figures, sndr_db  # noqa: E402
 
 ROOT = os.getcwd()
-LEVELS = ["spice/cmp_array.spice", "spice/dac.spice", "spice/adc_core.spice"]
+LEVELS = ["spice/seq.spice", "spice/enc.spice", "spice/cmp_array.spice", "spice/dac.spice", "spice/adc_core.spice"]
 
 # CLOCKS, NS FROM THE START OF A PERIOD
 PERIOD = 10e-9

@@ -1,8 +1,15 @@
 * Encoder check: every code once, bubbled thermometers and a hold through power-down
-* Written by scripts/draw/enc_check.py. Change the script, not this file.
 
 .include header.spice
-.include ../../netlist/enc.spice
+.include ../../netlist/inv_1.spice
+.include ../../netlist/inv_2.spice
+.include ../../netlist/inv_4.spice
+.include ../../netlist/nand2_4.spice
+.include ../../netlist/aoi21_2.spice
+.include ../../netlist/aoi22_2.spice
+.include ../../netlist/tg_1.spice
+.include ../../netlist/tinv_1.spice
+.include ../../../spice/enc.spice
 
 .param hi={vddd}
 

@@ -1,4 +1,6 @@
 analog supply current in power-down
+.include $ROOT/spice/seq.spice
+.include $ROOT/spice/enc.spice
 .include $ROOT/spice/cmp_array.spice
 .include $ROOT/spice/dac.spice
 .include $ROOT/spice/adc_core.spice

@@ -1,8 +1,31 @@
 * Sequencer check: move code, calibration states, power-down and timing
-* Written by scripts/draw/seq_check.py. Change the script, not this file.
 
 .include header.spice
-.include ../../netlist/seq.spice
+.include ../../netlist/inv_1.spice
+.include ../../netlist/inv_2.spice
+.include ../../netlist/inv_4.spice
+.include ../../netlist/inv_8.spice
+.include ../../netlist/inv_32.spice
+.include ../../netlist/nand2_1.spice
+.include ../../netlist/nand2_2.spice
+.include ../../netlist/nand2_4.spice
+.include ../../netlist/nand2_6.spice
+.include ../../netlist/nand3_4.spice
+.include ../../netlist/nor2_1.spice
+.include ../../netlist/nor2_2.spice
+.include ../../netlist/nor2_8.spice
+.include ../../netlist/nor3_1.spice
+.include ../../netlist/aoi21_2.spice
+.include ../../netlist/aoi21_4.spice
+.include ../../netlist/aoi22_2.spice
+.include ../../netlist/aoi22_4.spice
+.include ../../netlist/oai21_2.spice
+.include ../../netlist/oai21_4.spice
+.include ../../netlist/oai211_4.spice
+.include ../../netlist/tinv_1.spice
+.include ../../netlist/tiehi.spice
+.include ../../netlist/tg_1.spice
+.include ../../../spice/seq.spice
 
 .param edge=50p hi={vddd}
 
