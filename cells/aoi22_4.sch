@@ -23,10 +23,10 @@ N 220 120 220 280 {}
 N 540 240 540 280 {}
 N 220 20 540 20 {}
 N 220 280 540 280 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 370 0 0 {name=MP3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 370 0 0 {name=MP3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l3 lab=vdd}
 T {two in series} 240 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 490 0 0 {name=MP4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 490 0 0 {name=MP4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 490 0 1 {name=l4 lab=vdd}
 T {two in series} 560 470 0 0 0.2 0.2 {}
 N 220 300 220 340 {}

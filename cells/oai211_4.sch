@@ -18,10 +18,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 200 210 0 0 {name=MP2 l=0.13u w=8u ng=4 m=1 model
 C {lab_pin.sym} 220 210 0 1 {name=l2 lab=vdd}
 T {series pair for a 14 fF group input} 240 190 0 0 0.2 0.2 {}
 N 220 120 220 180 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 330 0 0 {name=MP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 330 0 0 {name=MP3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 330 0 1 {name=l3 lab=vdd}
 T {single device pulls up} 560 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 450 0 0 {name=MP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 450 0 0 {name=MP4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 450 0 1 {name=l4 lab=vdd}
 T {single device pulls up} 880 430 0 0 0.2 0.2 {}
 N 220 20 220 60 {}

@@ -11,8 +11,8 @@ xflb cal pdb flb vddd vss nand2_1
 * TRACK AND HOLD
 * Every clock input meets its pd gate first, so nothing behind it moves in power-down.
 xrstb clk_s pdb rstb vddd vss nand2_4
-xck rstb ck vddd vss inv_2
-xh ck h vddd vss inv_1
+xck rstb ck vddd vss inv_4
+xh ck h vddd vss inv_2
 xsmpl rstb cal smpl vddd vss nor2_8
 xsmpb smpl smpb vddd vss inv_32
 xsmpn smpl smpn vddd vss inv_8
@@ -42,7 +42,7 @@ xffx rnb ffx vddd vss inv_4
 
 * FOLDS
 * In calibration each fold closes straight on the sign that closes it in conversion.
-xch flb ck ch vddd vss nor2_1
+xch flb ck ch vddd vss nor2_8
 xchc dp0 dn0 ch chc vddd vss oai21_2
 xfcs spb chc fcs vddd vss nand2_2
 xffs k0b cheb rpb ffs vddd vss oai21_2
@@ -57,7 +57,7 @@ xt3 thr0b thr1b t3 vddd vss nor2_1
 
 * CALIBRATION ZERO
 * ct follows ck by one more stage, so the zero is released after the top plates open.
-xct flb h ct vddd vss nor2_1
+xct flb h ct vddd vss nor2_2
 xhbp_c1 ct hbp_c1 vddd vss inv_2
 xhbn_c1 ct hbn_c1 vddd vss inv_2
 xhbp_r16 ct hbp_r16 vddd vss inv_4
