@@ -11,10 +11,10 @@ C {iopin.sym} 220 -80 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 220 640 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 70 0 0 {name=MP1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l1 lab=vdd}
-T {series pair for the 16 um smp buffers} 240 50 0 0 0.2 0.2 {}
+T {series pair for 16 um buffers or many gate inputs} 240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 190 0 0 {name=MP2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 190 0 1 {name=l2 lab=vdd}
-T {series pair for the 16 um smp buffers} 240 170 0 0 0.2 0.2 {}
+T {series pair for 16 um buffers or many gate inputs} 240 170 0 0 0.2 0.2 {}
 N 220 100 220 160 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 390 0 0 {name=MN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 390 0 1 {name=l3 lab=vss}
