@@ -8,6 +8,8 @@ CELLS := cmp tapsel5 trim_ladder fine_ladder bootsw foldsw dac_driver cdac $(GAT
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/adc.toml
 CORNER ?= tt
+# mismatch samples of a bench run, 0 for the corner alone
+SAMPLES ?= 0
 
 .PHONY: all netlists header bench test signoff clean check draw
 
@@ -29,7 +31,7 @@ build/dev/header_%.spice: scripts/header.py
 	{ cat $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit; echo 'set num_threads=1'; } > $(dir $@).spiceinit
 
 bench: netlists
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 test:
 	python3 -m pytest -q tests

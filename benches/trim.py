@@ -197,6 +197,10 @@ def deck(lane, searches, vdd, header, netlist):
         source = f"B{strobe} {strobe}_src 0 V = v(clock)*v(enable)" if strobe in busy else f"V{strobe} {strobe}_src 0 dc 0"
         lines += [source, f"R{strobe} {strobe}_src {strobe} 50"]
     lines.append(f"Vphase phase 0 pulse(0 1 {CHANGE}n {EDGE}n {EDGE}n {PERIOD - EDGE}n {2 * PERIOD}n)")
+    # An edge at the read time gives the stop a time point inside the read window, which a long step at ss_cold
+    # can otherwise jump over.
+    lines.append(f"Vread read 0 pulse(0 1 {READ}n {EDGE}n {EDGE}n {EDGE}n {PERIOD}n)")
+    lines.append("Rread read 0 1meg")
 
     # INPUTS THROUGH 50 OHM
     owner = {GROUP[name]: searches[name] for name in lane}

@@ -15,41 +15,41 @@ C {opin.sym} -200 -510 0 0 {name=p8 lab=dp}
 C {opin.sym} -200 -540 0 0 {name=p9 lab=dn}
 C {iopin.sym} -200 -570 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -200 -600 0 0 {name=p11 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -500 0 0 {name=MT l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -500 0 0 {name=MT l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -530 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} 180 -500 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 220 -470 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 -500 0 1 {name=l4 lab=vss}
 T {tail, wide so x falls fast at ss and 85 C} 240 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 -500 0 0 {name=MIP l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -500 0 0 {name=MIP l=0.25u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -530 0 1 {name=l5 lab=xn}
 C {lab_pin.sym} 740 -500 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 780 -470 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 780 -500 0 1 {name=l8 lab=vss}
-T {1.5 um2 per device for 6.5 mV offset sigma with the reference pair} 800 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -500 0 0 {name=MIN l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.5 um2 per device, short for signal gain over the latch pair, about 4 mV of offset sigma with the reference pair} 800 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -500 0 0 {name=MIN l=0.25u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 -530 0 1 {name=l9 lab=xp}
 C {lab_pin.sym} 1300 -500 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 1340 -470 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 1340 -500 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -500 0 0 {name=MRP l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -500 0 0 {name=MRP l=0.25u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 -530 0 1 {name=l13 lab=xp}
 C {lab_pin.sym} 1860 -500 0 0 {name=l14 lab=refp}
 C {lab_pin.sym} 1900 -470 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 1900 -500 0 1 {name=l16 lab=vss}
 T {reference pair, same size, gates on ladder taps} 1920 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -700 0 0 {name=MRN l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -700 0 0 {name=MRN l=0.25u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -730 0 1 {name=l17 lab=xn}
 C {lab_pin.sym} 180 -700 0 0 {name=l18 lab=refn}
 C {lab_pin.sym} 220 -670 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 220 -700 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 -700 0 0 {name=MLN l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -700 0 0 {name=MLN l=0.3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -730 0 1 {name=l21 lab=on}
 C {lab_pin.sym} 740 -700 0 0 {name=l22 lab=op}
 C {lab_pin.sym} 780 -670 0 1 {name=l23 lab=xn}
 C {lab_pin.sym} 780 -700 0 1 {name=l24 lab=vss}
-T {NMOS latch, short for a light output node, because a decision at 1 mV must fit the 1.6 ns strobe spacing} 800 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -700 0 0 {name=MLP l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS latch, 3 um2, whose offset the input pair divides only about twofold, so it sets most of the 8 mV sigma} 800 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -700 0 0 {name=MLP l=0.3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 -730 0 1 {name=l25 lab=op}
 C {lab_pin.sym} 1300 -700 0 0 {name=l26 lab=on}
 C {lab_pin.sym} 1340 -670 0 1 {name=l27 lab=xp}
@@ -98,13 +98,13 @@ C {lab_pin.sym} 1340 -1130 0 1 {name=l57 lab=on}
 C {lab_pin.sym} 1300 -1100 0 0 {name=l58 lab=gr}
 C {lab_pin.sym} 1340 -1070 0 1 {name=l59 lab=on}
 C {lab_pin.sym} 1340 -1100 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -1100 0 0 {name=MWT l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -1100 0 0 {name=MWT l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 -1130 0 1 {name=l61 lab=gt}
 C {lab_pin.sym} 1860 -1100 0 0 {name=l62 lab=clkb}
 C {lab_pin.sym} 1900 -1070 0 1 {name=l63 lab=trim}
 C {lab_pin.sym} 1900 -1100 0 1 {name=l64 lab=vss}
-T {refresh switch, off through the whole decision, 3 um to settle a code step within the reset} 1920 -1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -1300 0 0 {name=MWR l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {refresh switch, off through the whole decision, 6 um because it passes taps up to 0.46 vdd} 1920 -1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -1300 0 0 {name=MWR l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -1330 0 1 {name=l65 lab=gr}
 C {lab_pin.sym} 180 -1300 0 0 {name=l66 lab=clkb}
 C {lab_pin.sym} 220 -1270 0 1 {name=l67 lab=tref}

@@ -54,7 +54,7 @@ C {lab_pin.sym} 220 -530 0 1 {name=l1 lab=n1_0}
 C {lab_pin.sym} 180 -500 0 0 {name=l2 lab=bb0}
 C {lab_pin.sym} 220 -470 0 1 {name=l3 lab=t0}
 C {lab_pin.sym} 220 -500 0 1 {name=l4 lab=vss}
-T {NMOS for the low trim taps, 6 um so a code step settles within one reset at ss and 0 C} 240 -460 0 0 0.2 0.2 {}
+T {NMOS leaves, 6 um, each passes one tap} 240 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -500 0 0 {name=M0_1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -530 0 1 {name=l5 lab=n1_0}
 C {lab_pin.sym} 440 -500 0 0 {name=l6 lab=b0}
@@ -210,152 +210,153 @@ C {lab_pin.sym} 4120 -730 0 1 {name=l125 lab=n1_15}
 C {lab_pin.sym} 4080 -700 0 0 {name=l126 lab=b0}
 C {lab_pin.sym} 4120 -670 0 1 {name=l127 lab=t31}
 C {lab_pin.sym} 4120 -700 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -900 0 0 {name=M1_0 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -900 0 0 {name=M1_0 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -930 0 1 {name=l129 lab=n2_0}
 C {lab_pin.sym} 180 -900 0 0 {name=l130 lab=bb1}
 C {lab_pin.sym} 220 -870 0 1 {name=l131 lab=n1_0}
 C {lab_pin.sym} 220 -900 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -900 0 0 {name=M1_1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {12 um from here on, because every code passes through these four levels and the top taps near 0.46 vdd leave them little overdrive at ss and 0 C} 240 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -900 0 0 {name=M1_1 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -930 0 1 {name=l133 lab=n2_0}
 C {lab_pin.sym} 440 -900 0 0 {name=l134 lab=b1}
 C {lab_pin.sym} 480 -870 0 1 {name=l135 lab=n1_1}
 C {lab_pin.sym} 480 -900 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -900 0 0 {name=M1_2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -900 0 0 {name=M1_2 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -930 0 1 {name=l137 lab=n2_1}
 C {lab_pin.sym} 700 -900 0 0 {name=l138 lab=bb1}
 C {lab_pin.sym} 740 -870 0 1 {name=l139 lab=n1_2}
 C {lab_pin.sym} 740 -900 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 -900 0 0 {name=M1_3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -900 0 0 {name=M1_3 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 -930 0 1 {name=l141 lab=n2_1}
 C {lab_pin.sym} 960 -900 0 0 {name=l142 lab=b1}
 C {lab_pin.sym} 1000 -870 0 1 {name=l143 lab=n1_3}
 C {lab_pin.sym} 1000 -900 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -900 0 0 {name=M1_4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -900 0 0 {name=M1_4 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -930 0 1 {name=l145 lab=n2_2}
 C {lab_pin.sym} 1220 -900 0 0 {name=l146 lab=bb1}
 C {lab_pin.sym} 1260 -870 0 1 {name=l147 lab=n1_4}
 C {lab_pin.sym} 1260 -900 0 1 {name=l148 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -900 0 0 {name=M1_5 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -900 0 0 {name=M1_5 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -930 0 1 {name=l149 lab=n2_2}
 C {lab_pin.sym} 1480 -900 0 0 {name=l150 lab=b1}
 C {lab_pin.sym} 1520 -870 0 1 {name=l151 lab=n1_5}
 C {lab_pin.sym} 1520 -900 0 1 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -900 0 0 {name=M1_6 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -900 0 0 {name=M1_6 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -930 0 1 {name=l153 lab=n2_3}
 C {lab_pin.sym} 1740 -900 0 0 {name=l154 lab=bb1}
 C {lab_pin.sym} 1780 -870 0 1 {name=l155 lab=n1_6}
 C {lab_pin.sym} 1780 -900 0 1 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -900 0 0 {name=M1_7 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -900 0 0 {name=M1_7 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2040 -930 0 1 {name=l157 lab=n2_3}
 C {lab_pin.sym} 2000 -900 0 0 {name=l158 lab=b1}
 C {lab_pin.sym} 2040 -870 0 1 {name=l159 lab=n1_7}
 C {lab_pin.sym} 2040 -900 0 1 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -900 0 0 {name=M1_8 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -900 0 0 {name=M1_8 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2300 -930 0 1 {name=l161 lab=n2_4}
 C {lab_pin.sym} 2260 -900 0 0 {name=l162 lab=bb1}
 C {lab_pin.sym} 2300 -870 0 1 {name=l163 lab=n1_8}
 C {lab_pin.sym} 2300 -900 0 1 {name=l164 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2540 -900 0 0 {name=M1_9 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 -900 0 0 {name=M1_9 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2560 -930 0 1 {name=l165 lab=n2_4}
 C {lab_pin.sym} 2520 -900 0 0 {name=l166 lab=b1}
 C {lab_pin.sym} 2560 -870 0 1 {name=l167 lab=n1_9}
 C {lab_pin.sym} 2560 -900 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -900 0 0 {name=M1_10 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -900 0 0 {name=M1_10 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -930 0 1 {name=l169 lab=n2_5}
 C {lab_pin.sym} 2780 -900 0 0 {name=l170 lab=bb1}
 C {lab_pin.sym} 2820 -870 0 1 {name=l171 lab=n1_10}
 C {lab_pin.sym} 2820 -900 0 1 {name=l172 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -900 0 0 {name=M1_11 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -900 0 0 {name=M1_11 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3080 -930 0 1 {name=l173 lab=n2_5}
 C {lab_pin.sym} 3040 -900 0 0 {name=l174 lab=b1}
 C {lab_pin.sym} 3080 -870 0 1 {name=l175 lab=n1_11}
 C {lab_pin.sym} 3080 -900 0 1 {name=l176 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3320 -900 0 0 {name=M1_12 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3320 -900 0 0 {name=M1_12 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3340 -930 0 1 {name=l177 lab=n2_6}
 C {lab_pin.sym} 3300 -900 0 0 {name=l178 lab=bb1}
 C {lab_pin.sym} 3340 -870 0 1 {name=l179 lab=n1_12}
 C {lab_pin.sym} 3340 -900 0 1 {name=l180 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3580 -900 0 0 {name=M1_13 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3580 -900 0 0 {name=M1_13 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3600 -930 0 1 {name=l181 lab=n2_6}
 C {lab_pin.sym} 3560 -900 0 0 {name=l182 lab=b1}
 C {lab_pin.sym} 3600 -870 0 1 {name=l183 lab=n1_13}
 C {lab_pin.sym} 3600 -900 0 1 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3840 -900 0 0 {name=M1_14 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3840 -900 0 0 {name=M1_14 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3860 -930 0 1 {name=l185 lab=n2_7}
 C {lab_pin.sym} 3820 -900 0 0 {name=l186 lab=bb1}
 C {lab_pin.sym} 3860 -870 0 1 {name=l187 lab=n1_14}
 C {lab_pin.sym} 3860 -900 0 1 {name=l188 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4100 -900 0 0 {name=M1_15 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 -900 0 0 {name=M1_15 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4120 -930 0 1 {name=l189 lab=n2_7}
 C {lab_pin.sym} 4080 -900 0 0 {name=l190 lab=b1}
 C {lab_pin.sym} 4120 -870 0 1 {name=l191 lab=n1_15}
 C {lab_pin.sym} 4120 -900 0 1 {name=l192 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -1100 0 0 {name=M2_0 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -1100 0 0 {name=M2_0 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -1130 0 1 {name=l193 lab=n3_0}
 C {lab_pin.sym} 180 -1100 0 0 {name=l194 lab=bb2}
 C {lab_pin.sym} 220 -1070 0 1 {name=l195 lab=n2_0}
 C {lab_pin.sym} 220 -1100 0 1 {name=l196 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -1100 0 0 {name=M2_1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -1100 0 0 {name=M2_1 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -1130 0 1 {name=l197 lab=n3_0}
 C {lab_pin.sym} 440 -1100 0 0 {name=l198 lab=b2}
 C {lab_pin.sym} 480 -1070 0 1 {name=l199 lab=n2_1}
 C {lab_pin.sym} 480 -1100 0 1 {name=l200 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -1100 0 0 {name=M2_2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -1100 0 0 {name=M2_2 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -1130 0 1 {name=l201 lab=n3_1}
 C {lab_pin.sym} 700 -1100 0 0 {name=l202 lab=bb2}
 C {lab_pin.sym} 740 -1070 0 1 {name=l203 lab=n2_2}
 C {lab_pin.sym} 740 -1100 0 1 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 -1100 0 0 {name=M2_3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -1100 0 0 {name=M2_3 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 -1130 0 1 {name=l205 lab=n3_1}
 C {lab_pin.sym} 960 -1100 0 0 {name=l206 lab=b2}
 C {lab_pin.sym} 1000 -1070 0 1 {name=l207 lab=n2_3}
 C {lab_pin.sym} 1000 -1100 0 1 {name=l208 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -1100 0 0 {name=M2_4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -1100 0 0 {name=M2_4 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -1130 0 1 {name=l209 lab=n3_2}
 C {lab_pin.sym} 1220 -1100 0 0 {name=l210 lab=bb2}
 C {lab_pin.sym} 1260 -1070 0 1 {name=l211 lab=n2_4}
 C {lab_pin.sym} 1260 -1100 0 1 {name=l212 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -1100 0 0 {name=M2_5 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -1100 0 0 {name=M2_5 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -1130 0 1 {name=l213 lab=n3_2}
 C {lab_pin.sym} 1480 -1100 0 0 {name=l214 lab=b2}
 C {lab_pin.sym} 1520 -1070 0 1 {name=l215 lab=n2_5}
 C {lab_pin.sym} 1520 -1100 0 1 {name=l216 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -1100 0 0 {name=M2_6 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -1100 0 0 {name=M2_6 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -1130 0 1 {name=l217 lab=n3_3}
 C {lab_pin.sym} 1740 -1100 0 0 {name=l218 lab=bb2}
 C {lab_pin.sym} 1780 -1070 0 1 {name=l219 lab=n2_6}
 C {lab_pin.sym} 1780 -1100 0 1 {name=l220 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -1100 0 0 {name=M2_7 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -1100 0 0 {name=M2_7 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2040 -1130 0 1 {name=l221 lab=n3_3}
 C {lab_pin.sym} 2000 -1100 0 0 {name=l222 lab=b2}
 C {lab_pin.sym} 2040 -1070 0 1 {name=l223 lab=n2_7}
 C {lab_pin.sym} 2040 -1100 0 1 {name=l224 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -1100 0 0 {name=M3_0 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -1100 0 0 {name=M3_0 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2300 -1130 0 1 {name=l225 lab=n4_0}
 C {lab_pin.sym} 2260 -1100 0 0 {name=l226 lab=bb3}
 C {lab_pin.sym} 2300 -1070 0 1 {name=l227 lab=n3_0}
 C {lab_pin.sym} 2300 -1100 0 1 {name=l228 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2540 -1100 0 0 {name=M3_1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 -1100 0 0 {name=M3_1 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2560 -1130 0 1 {name=l229 lab=n4_0}
 C {lab_pin.sym} 2520 -1100 0 0 {name=l230 lab=b3}
 C {lab_pin.sym} 2560 -1070 0 1 {name=l231 lab=n3_1}
 C {lab_pin.sym} 2560 -1100 0 1 {name=l232 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -1100 0 0 {name=M3_2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -1100 0 0 {name=M3_2 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -1130 0 1 {name=l233 lab=n4_1}
 C {lab_pin.sym} 2780 -1100 0 0 {name=l234 lab=bb3}
 C {lab_pin.sym} 2820 -1070 0 1 {name=l235 lab=n3_2}
 C {lab_pin.sym} 2820 -1100 0 1 {name=l236 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -1100 0 0 {name=M3_3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -1100 0 0 {name=M3_3 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3080 -1130 0 1 {name=l237 lab=n4_1}
 C {lab_pin.sym} 3040 -1100 0 0 {name=l238 lab=b3}
 C {lab_pin.sym} 3080 -1070 0 1 {name=l239 lab=n3_3}
 C {lab_pin.sym} 3080 -1100 0 1 {name=l240 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3320 -1100 0 0 {name=M4_0 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3320 -1100 0 0 {name=M4_0 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3340 -1130 0 1 {name=l241 lab=out}
 C {lab_pin.sym} 3300 -1100 0 0 {name=l242 lab=bb4}
 C {lab_pin.sym} 3340 -1070 0 1 {name=l243 lab=n4_0}
 C {lab_pin.sym} 3340 -1100 0 1 {name=l244 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3580 -1100 0 0 {name=M4_1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3580 -1100 0 0 {name=M4_1 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3600 -1130 0 1 {name=l245 lab=out}
 C {lab_pin.sym} 3560 -1100 0 0 {name=l246 lab=b4}
 C {lab_pin.sym} 3600 -1070 0 1 {name=l247 lab=n4_1}

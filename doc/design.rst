@@ -73,6 +73,16 @@ It is valid from 1 ns after the strobe of comparator k rises until the
 strobe falls, and the trim search reads it at the rising edge of clk_s that
 ends the conversion.
 
+The signal and reference pairs are 6 um / 0.25 um in two fingers and the
+NMOS latch pair is 10 um / 0.3 um. The first circuit had 3 um / 0.2 um
+latch devices, and one comparator with ideal trim-gate sources showed an
+input-referred offset sigma of 17.9 mV over 20 fixed-seed mismatch
+samples at tt, most of it from the latch pair. Half of the tail current
+flows in the reference pair, so the signal pair divides the latch offset
+only weakly. With the present sizes the same design run gave 7.9 mV, and
+a 1 mV decision takes 0.61 ns at tt, 0.90 ns at ss_cold and 0.51 ns at
+ff_hot (schematic, one comparator with 5 fF on each rail).
+
 Clocks
 ------
 
@@ -209,8 +219,24 @@ The ladder has two strings on one power-down signal:
 - tref sits on the reference string. The eight hold capacitors behind it
   would otherwise move it at every code step.
 
-The tap selectors use 6 um NMOS devices, because the upper trim taps sit
-near 0.42 V at ss and 1.08 V, where a pass device has little overdrive.
+The trip point moves little with a low trim gate, because the load stays
+inverted through the whole output fall, and steeply with a high one. The
+slope at the top of the range is about 1.6 times steeper at ff_hot than at
+ss_cold. The 32 trim taps run from 0.12 to 0.458 VDD, and their spacing
+follows the steepest corner at each code, first from a design deck with
+ideal gate sources and then from the trim bench, so that the most
+sensitive comparator (the fine sign at ff_hot) steps by at most about
+4.9 mV. tref at 0.3264 VDD places the span between ss_cold, where the high
+side is short, and ff_hot, where the low side is. The rppd segments are
+sized with their 35 ohm um ends, and the power-down switch of the
+reference string is 24 um. Before, the reference taps sat about 1% of VDD
+below the input common mode that they stand for, which cost about a tenth
+of the span at ss_cold.
+
+The tap selectors have 6 um NMOS leaves and 12 um devices in the upper four
+levels, through which every code passes, because the top taps sit at
+0.49 V at ss and 1.08 V, where a pass device has little overdrive. The
+refresh switches are 6 um.
 
 A code change settles within two periods but not within the 2.8 ns reset
 of the coarse sign that follows it. The trim-path bench
@@ -224,6 +250,22 @@ The latch outputs feed their output inverters' sources crosswise, so
 ``dp`` rises only when ``on`` is low and ``op`` high, and the other way
 round. Both rails stay low while the latch outputs fall together, and the
 sequencer, which moves the DAC on the rails, never sees both high.
+
+Logic
+-----
+
+seq and enc are hand-written subcircuits (``spice/seq.spice``,
+``spice/enc.spice``) over gate leaf cells drawn in xschem: inverters,
+NAND, NOR, AOI and OAI gates, a tristate inverter, a transmission gate and
+a tie cell, each in one size. Every clock input meets its power-down gate
+first. seq holds 248 MOS devices and enc 104. Mapped onto plain gates, the
+function costs about what the compound gates of the first circuit did, so
+adc_core stays at about 1260 devices.
+
+The encoder's d3 select once took two transmission gates driven by dp0 and
+dn0. While the decisions reset, both rails are low and both PMOS devices
+conduct, which shorted m0b to m0 and drew 182 uA from vddd in power-down
+and in part of every period. The select now uses dp0 and its inverse.
 
 Power-down
 ----------

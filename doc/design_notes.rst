@@ -219,3 +219,113 @@ ss_cold and -18.4 mV at ff_hot, and the mismatch samples reached -0.9 to
 +18.5 mV at their worst. The short latch devices of the faster comparator
 (0.6 um2 each) add offset that the span cannot cover, and the span shrinks
 at ff_hot. This stays open.
+
+Comparator offset from the latch pair
+-------------------------------------
+
+The trim samples of the CI run of commit fc4bd37 reached only -0.9 to
++18.5 mV, so some comparators sat more than 30 mV off. A design deck of
+one comparator with ideal trim-gate sources, run over 20 fixed-seed
+mismatch samples at tt (schematic, outside the benches), gave an offset
+sigma of 17.9 mV. Mismatch on one device group at a time put 21 mV of it
+on the NMOS latch pair (3 um / 0.2 um) and 8 mV on the signal and
+reference pairs. Half of the tail current flows in the reference pair, so
+the signal pair divides the latch offset only weakly, and the kit's
+length mismatch of 2 nm is large on a 0.2 um device. The latch pair is now
+10 um / 0.3 um, the pairs 6 um / 0.25 um in two fingers and the tail 6 um.
+The same deck gives 7.9 mV, about 4 mV from the pairs and 6 mV from the
+latch. Larger latch devices (16 um / 0.4 um) gave 7.2 mV at 1.09 ns for a
+1 mV decision at ss_cold, against 0.90 ns now, so the offset stays above
+the 6.5 mV of the plan.
+
+Reference taps below the input common mode
+------------------------------------------
+
+An operating point of the ladder put rc at 0.7845 VDD at ss_cold against
+the 0.7978 VDD it was drawn for. Each rppd segment has 35 ohm um at each
+end, which the segment lengths ignored, and the 8 um power-down switch of
+the reference string dropped a few mV more. The reference pair then sat
+about 17 mV below the signal pair's common mode, which in a design deck at
+ss_cold cut the trim span from plus or minus 55 mV to plus or minus 48 mV.
+The segments are now sized with their ends and the switch is 24 um, and rc
+sits at 0.793 VDD.
+
+Kickback of the flash strobes
+-----------------------------
+
+The kickback bench (``benches/kickback.sp``, schematic, through signoff at
+tt, ss_cold and ff_hot) steps the real fold switches and a 400 fF DAC per
+side through 64 conversions and prints what each strobe leaves on the
+next comparator's inputs 0.5 ns later. The coarse flash strobe moves cf
+differentially by up to 18.6 mV at tt (22.7 mV at ff_hot), and the coarse
+sign moves the top plates by up to 17.7 mV. Most of it is a loss in
+proportion to each comparator's input (8% on cf at tt), not a fixed offset
+of the decision pattern, and what is left after that loss is 0.06 to 0.15
+LSB. The loss still shifts the fine sign's trip point by about plus or
+minus 1 LSB at the edges of a coarse segment, because calibration finds
+each trim at one input only. This is the largest error left in the
+converter and stays open.
+
+Solver settings
+---------------
+
+On four-period converter decks at every corner (schematic), trapezoidal
+integration changed a code at ff_hot and moved the strobe inputs by up to
+10 mV at ss_cold, where cf is still moving at the fine sign's strobe. KLU
+gave identical results where it ran, but its operating point failed at
+ss_cold with a singular matrix in the reference ladder, and it saved only
+10 to 18% a period, because loading the devices takes 85 to 90% of the
+time. The converter benches keep Gear integration with reltol 1e-4 and
+the sparse solver, at 14 to 25 CPU seconds a period.
+
+Encoder drawing current in power-down
+-------------------------------------
+
+The power-down bench at ff_hot gave 182 uA from vddd. The clocks were
+already gated at their first gate inside the IP. The current came from the
+encoder's d3 select, whose two transmission gates were driven by dp0 and
+dn0. Both rails are low while the decisions reset, so both PMOS devices
+conducted and shorted m0b to m0 in power-down and in part of every period.
+The select now uses dp0 and its inverse, and the same bench gives 1.41 uA
+from vddd (``signoff sim`` of pdcurrent at ff_hot, schematic).
+
+Trim taps against the corners
+-----------------------------
+
+With tref at 0.3078 VDD the trim gate of the first circuit sat where the
+PMOS load stays inverted through most of the output fall, so the low side
+of the curve flattened and the span was lopsided. A design deck of one
+comparator with ideal gate sources (schematic, outside the benches) gave
+the trip point against the gate voltage at the three corners, and the
+taps were placed where the curve is steep, with their spacing following
+the steepest corner at each code. The trim bench then gave these figures
+(schematic, worst comparator, no mismatch):
+
+========================= ================= ================= =================
+taps and tref             tt                ss_cold           ff_hot
+========================= ================= ================= =================
+0.12 to 0.44, 0.3235      not run           -43.3 to +35.3,   -40.3 to +52.6,
+                                            step 4.92         step 4.30
+0.12 to 0.465, 0.3317     -50.4 to +54.4,   -45.7 to +42.1,   -43.3 to +63.9,
+                          step 5.28         step 4.88         step 5.46
+0.12 to 0.458, 0.3264     -48.6 to +52.9,   -44.1 to +40.9,   -41.2 to +61.7,
+                          step 4.50         step 4.21         step 5.06
+========================= ================= ================= =================
+
+The first row comes from ``signoff sim`` of the trim bench, the other two
+from the same bench run with a header like the one signoff writes. The
+second set stretched the upper taps for the high side at ss_cold and
+overshot at ff_hot, and the third set spaces the upper taps by the fine
+sign's measured steps at ff_hot. Its one step of 5.06 mV (fine sign, codes
+19 to 20, ff_hot) was then closed by moving t20 to t31 down by 0.0003 VDD,
+which the CI run checks.
+
+The bench gives about three quarters of the span that the design deck
+gives for the same gate voltages, and the fine comparators are about 15%
+more sensitive than the coarse sign, whose inputs sit at a lower common
+mode. The slope at the top of the range is about 1.6 times steeper at
+ff_hot than at ss_cold, so 31 steps of at most 5 mV at ff_hot leave the
+coarse sign about 41 mV of high side at ss_cold. The span therefore meets
+plus or minus 40 mV at every corner with a few mV to spare at best, and
+cannot also cover the offsets of the mismatch samples (review row 24).
+A span that tracks process, or an offset sigma near 5 mV, is needed.

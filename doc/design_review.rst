@@ -9,9 +9,10 @@ rows 9 to 13 from a second reading of the plan, rows 14 to 19 from the
 review of the changed plan (strobe times, flash-input resets, DAC groups,
 calibration states and the half-step raise), and rows 20 to 23 from the
 review of the changed trim path (two ladder strings, refresh switches
-driven from the inverted strobe). Each of those reviews had only the
-requirements and the plan. Rows C1 to C12 come from the review of the
-first circuit.
+driven from the inverted strobe), and rows 24 to 29 from the review of the
+resized comparator, the moved trim taps and the logic built from gate
+cells. Each of those reviews had only the requirements and the plan. Rows
+C1 to C12 come from the review of the first circuit.
 
 .. list-table::
    :header-rows: 1
@@ -219,21 +220,73 @@ first circuit.
      - The inverter's pull-up is 0.3 um, which delays the close. The trim-path
        deck shows what is left at the first strobe.
      - trimpath bench
+   * - 24
+     - The trim span does not leave room for the offsets of the mismatch
+       rows. With -58 to +51 mV at ss_cold and -52 to +73 mV at ff_hot
+       (ideal gate sources), plus or minus 40 mV holds at both corners only
+       for offsets from -11 to +12 mV. At an offset sigma of 7.9 mV one
+       comparator passes with probability 0.85 and eight samples of eight
+       almost never. Moving tref cannot help, because the short sides are at
+       opposite corners.
+     - blocks the trim rows
+     - Open. Each side must reach 40 mV plus four sigma at every corner, so
+       the offset sigma must come to about 5 mV (larger pairs, at the cost
+       of A_C and A_F), or the trim slope must move less with the corner.
+     - trim_low_mismatch and trim_high_mismatch at every corner (pending)
+   * - 25
+     - Strobe interval at ss_cold: a 0.90 ns decision, 0.25 ns of logic and
+       drivers and 0.5 ns of DAC settling need 1.65 ns against 1.6 ns, which
+       leaves 0.087 LSB of settling error against 0.05.
+     - risks the ramp at ss_cold
+     - Open. Strobes 1.7 ns apart would close it and still end the code
+       before the register edge.
+     - ramp at ss_cold (pending), comparator_decision (pending)
+   * - 26
+     - The plan lets the transistor benches take one decision a trim step,
+       but a code step is not settled by the first strobe.
+     - risks the ramp and wake at ss_cold
+     - Fixed in the bench: the search holds every step for two periods and
+       reads the second, as the logic will.
+     - converter benches' trim search (HOLD = 2)
+   * - 27
+     - Settling is stated for one code step, but the search moves 16, 8, 4,
+       2 and 1 codes. If the slow residue scales with the step, an 8-code
+       step leaves 2.4 codes at the second strobe at ss_cold.
+     - risks the model row
+     - Partly covered: the trim-path bench steps through a binary search
+       from code 16, and its second-strobe figure is the worst over those
+       steps (0.31 of a code at ss_cold).
+     - trimpath_residual_second (pending at ss_cold)
+   * - 28
+     - The 1/8 LSB raise is 1.43 mV at the fine flash at 1.08 V, less than
+       half of a 4.47 mV step, so the rms residual is 0.132 LSB against the
+       0.12 LSB budget.
+     - costs margin
+     - Open. The model will calibrate with each code's measured step, and
+       the budget is 0.135 LSB.
+     - half_step_raise (pending), model row (pending)
+   * - 29
+     - The trim step is designed at 4.47 mV with ideal gate sources against a
+       5 mV limit, so a 12% steeper slope on the extracted array breaks the
+       row.
+     - costs margin
+     - Open, with row 24.
+     - trim_step at every corner
    * - C1
      - A trim code step held on a 0.38 pF capacitor behind five pass devices was two thirds unsettled at the first strobe at tt, so the search stored codes up to 8 steps off.
      - blocks SNDR
-     - Partly fixed: own trim string, strobe-timed refresh, 6 um selectors. The first strobe is still 0.61 to 1.74 codes off, so the bench search and the logic read the second.
+     - Partly fixed: own trim string, strobe-timed refresh, selectors with 12 um upper levels and 6 um refresh switches. The coarse sign has only 2.8 ns of reset after a code change, which needs a path time constant of about 0.6 ns where the selector gives about 2 ns, so the first strobe stays 0.76 to 1.69 codes off and the bench search and the logic read the second.
      - trimpath rows trimpath_residual_first and trimpath_residual_second (pending)
    * - C2
      - Trim steps up to 7.1 mV and a span that moves with the corner.
      - blocks the trim rows
-     - Steps now at most 4.49 mV. The span and its centring are open.
+     - Taps moved to 0.12 to 0.465 VDD with their spacing following the steepest corner, tref moved, ladder ratios corrected for the rppd ends. The mismatch span is open (row 24).
      - trim rows at every corner and sample (trim_low pending)
    * - C3
      - Kickback left on floating nodes by the flash strobes depends on the decisions.
      - costs margin
-     - Open.
-     - none yet (kickback_bench pending)
+     - Open. The bench shows a loss of up to 8% on cf at each coarse flash strobe, which moves the fine sign's trip point by about 1 LSB at the edges of a coarse segment.
+     - benches/kickback.sp at every corner (no row yet)
    * - C4
      - Fold-switch gate oxide sees 2.33 V at ff_hot.
      - device stress
@@ -242,7 +295,7 @@ first circuit.
    * - C5
      - adc_core over 1000 MOS devices and about 28 CPU seconds a conversion.
      - sets CI time
-     - Open at 1269 devices. CPU is now 17 to 19 s a conversion and CI 62 minutes.
+     - Open at 1261 devices: seq and enc are now gate cells under hand-written subcircuits, at 248 and 104 devices. Trapezoidal integration and KLU were measured at every corner and rejected (a code changed at ff_hot, KLU failed the ss_cold operating point).
      - every converter bench prints cpu_s_per_conversion
    * - C6
      - No estimated wire loads above the leaf cells.
@@ -257,7 +310,7 @@ first circuit.
    * - C8
      - Wake fails at ss_cold (operating point) and ff_hot.
      - blocks the wake row
-     - The bench forces sleep nodes through conductances. ff_hot now passes; ss_cold gives 4 wrong codes from its calibration.
+     - The bench forces sleep nodes through conductances that act only while pd is high. ff_hot passes; ss_cold gave 4 wrong codes from its calibration.
      - wake rows (pending at ss_cold)
    * - C9
      - A decision near the trip point left a rail at mid-supply.
@@ -277,5 +330,5 @@ first circuit.
    * - C12
      - The logic supply draws 182 uA asleep at ff_hot.
      - costs power
-     - Open.
+     - Fixed. The clocks were already gated at the first gate; the current came from the encoder's d3 select, whose two transmission gates both conducted while the decisions reset. vddd now draws 1.41 uA asleep at ff_hot.
      - pdcurrent bench prints iddd_ua

@@ -3,21 +3,24 @@ import sys
 from schematic import Sch
 
 SHEET = 260.0  # rppd ohms a square
+END_OHM_UM = 35.0
 REFERENCE_OHMS = 22800.0
 TRIM_OHMS = 8000.0
 
 # tap voltages as fractions of vdd
 REFERENCE = [("rch", 0.8413), ("rfh", 0.8193), ("rf", 0.8145), ("rfl", 0.8097), ("rc", 0.7978), ("rt", 0.7755),
-             ("rcl", 0.7543), ("tref", 0.3078)]  # tref a fifth of a step above t15, which centres the trim at tt
-TRIM = [0.1977, 0.2072, 0.2161, 0.2247, 0.2329, 0.2409, 0.2485, 0.2559, 0.2631, 0.2699, 0.2765, 0.2828, 0.2889,
-        0.2948, 0.3005, 0.3068, 0.3126, 0.3185, 0.3242, 0.3297, 0.3350, 0.3401, 0.3450, 0.3498, 0.3545, 0.3590,
-        0.3634, 0.3678, 0.3720, 0.3761, 0.3802, 0.3841]
+             ("rcl", 0.7543), ("tref", 0.3264)]  # tref near t15, which centres the trim between ss_cold and ff_hot
+TRIM = [0.1200, 0.1424, 0.1628, 0.1821, 0.2004, 0.2184, 0.2315, 0.2442, 0.2561, 0.2676, 0.2787, 0.2892, 0.2995,
+        0.3089, 0.3182, 0.3268, 0.3353, 0.3453, 0.3552, 0.3645, 0.3736, 0.3823, 0.3907, 0.3989, 0.4068, 0.4146,
+        0.4225, 0.4300, 0.4370, 0.4440, 0.4508, 0.4577]
 
 
 def size(ohms):
     squares = ohms / SHEET
     width = 10.0 if squares < 0.5 else 4.0 if squares < 2.0 else 2.0 if squares < 8.0 else 1.0
-    return f"{width:g}u", f"{squares * width:.3f}u"
+    # each rppd end adds 35 ohm um over the width
+    body = ohms - 2 * END_OHM_UM / width
+    return f"{width:g}u", f"{body / SHEET * width:.3f}u"
 
 
 sch = Sch(columns=8)
@@ -30,7 +33,7 @@ for net in ("tref", "rt", "rc", "rch", "rcl", "rf", "rfh", "rfl"):
     sch.pin("opin", net)
 
 # REFERENCE STRING
-sch.mos("pmos", "MPD", "top", "pd", "vdd", "vdd", "8u", "0.13u", note="power-down switch, small against the string")
+sch.mos("pmos", "MPD", "top", "pd", "vdd", "vdd", "24u", "0.13u", note="power-down switch, 24 um so that the reference taps sag by less than 5 mV at ss and 1.08 V")
 sch.cpara("CWTOP", "top", "vss", "5f", note="wire")
 chain = [("top", 1.0)] + REFERENCE + [("vss", 0.0)]
 for k, ((upper, high), (lower, low)) in enumerate(zip(chain, chain[1:])):
@@ -45,7 +48,7 @@ for name, _ in REFERENCE[:-1]:
     sch.cap(f"C{name}", name, "vss", "8u", "8u", note=note)
 
 # TRIM STRING
-sch.mos("pmos", "MPT", "ttop", "pd", "vdd", "vdd", "16u", "0.13u",
+sch.mos("pmos", "MPT", "ttop", "pd", "vdd", "vdd", "32u", "0.13u",
         note="own string without capacitors, so the hold charge of a code step settles within one reset")
 sch.cpara("CWTTOP", "ttop", "vss", "5f", note="wire")
 taps = [(f"t{i}", TRIM[i]) for i in range(31, -1, -1)]
@@ -54,7 +57,7 @@ for k, ((upper, high), (lower, low)) in enumerate(zip(chain, chain[1:])):
     w, l = size((high - low) * TRIM_OHMS)
     note = {0: "8 kOhm in all, 150 uA, for taps of about 2 kOhm",
             1: "tap spacing follows the measured trim slope for even steps",
-            len(chain) - 2: "lowest trim tap, 0.2 vdd"}.get(k)
+            len(chain) - 2: "lowest trim tap, 0.12 vdd"}.get(k)
     sch.res(f"RT{k}", upper, lower, "vss", w, l, note=note)
 
 sch.text("Drawn by scripts/draw/trim_ladder.py. Change the script, not this file.", 0, -640)

@@ -54,6 +54,8 @@ On a fresh machine, the converter's main bench (the trim search, then 128 cohere
 
     make bench BENCH=sndr CORNER=tt
 
+A bench runs at its corner without mismatch samples unless they are asked for (`make bench BENCH=trim CORNER=tt SAMPLES=8`).
+
 and the tests, which CI runs first:
 
     python3 -m pip install numpy pytest && make test
@@ -68,9 +70,9 @@ The project uses the IHP SG13G2 kit installed under `$PDK_ROOT` (`/opt/pdk/ihp-s
 
 | folder | contents |
 | --- | --- |
-| cells | xschem leaf cells: cmp, tapsel5, trim_ladder, fine_ladder, bootsw, foldsw, dac_driver, cdac, seq, enc |
-| spice | the levels above them: cmp_array, dac, adc_core |
-| benches | converter benches (sndr, ramp, wake), the trim and trim-path benches, the power-down deck and the block check decks |
+| cells | xschem leaf cells: cmp, tapsel5, trim_ladder, fine_ladder, bootsw, foldsw, dac_driver, cdac, and the gate cells of the logic (inverters, NAND, NOR, AOI, OAI, tristate inverter, transmission gate, tie cell) |
+| spice | the levels above them: seq, enc, cmp_array, dac, adc_core |
+| benches | converter benches (sndr, ramp, wake), the trim, trim-path and kickback benches, the power-down deck and the block check decks |
 | adc | measurement code: SNDR, code density, trim figures |
 | tests | pytest cases of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
 | signoff | the configuration, the copy of the locked limits, and the pending list |
