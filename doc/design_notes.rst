@@ -329,3 +329,48 @@ coarse sign about 41 mV of high side at ss_cold. The span therefore meets
 plus or minus 40 mV at every corner with a few mV to spare at best, and
 cannot also cover the offsets of the mismatch samples (review row 24).
 A span that tracks process, or an offset sigma near 5 mV, is needed.
+
+Trim code step at the first strobe
+----------------------------------
+
+The trim-path bench reads the held gate at the first and second strobes
+after each step of a binary search (schematic, ``signoff sim`` of
+trimpath). Three attempts, in codes at the first strobe:
+
+========================================== ======= ======= =======
+trim path                                  tt      ss_cold ff_hot
+========================================== ======= ======= =======
+6 um selector, 3 um refresh, taps to 0.38  0.91    1.74    0.61
+same, taps to 0.44 VDD                     not run 2.18    not run
+12 um upper levels, 6 um refresh, 0.46 VDD 0.94    1.65    0.68
+========================================== ======= ======= =======
+
+The first row is the CI run of commit fc4bd37. At the second strobe the
+last design gives 0.087, 0.30 and 0.042 of a code. A probe of the
+ss_cold run showed the selector output moving from 434 mV to 400 mV
+towards 365 mV in the 2.3 ns that the refresh switch is closed, a time
+constant of about 2 ns. The coarse sign has only 2.8 ns of reset after a
+code change, and a 16-code step must shrink to 0.12 of a code, which
+needs a time constant of about 0.57 ns. With NMOS pass devices at 0.5 V
+and 180 fF behind them that is out of reach, so the calibration logic and
+the bench search read the second strobe after a change and the first-strobe
+row stays open.
+
+Ramp at tt lost two codes
+-------------------------
+
+The CI run of commit f2186e9 (schematic) met SNDR at tt (36.4 dB) but its
+ramp at tt missed codes 7 and 32, which the CI run of fc4bd37 had met. A
+ramp run with the second tap set of the trim note, on the same comparator
+and logic, had met it. The search of the failing run printed a presented
+target of +7.2 mV for the coarse sign in the zero state, where the
+1/8 LSB raise accounts for about 2 mV, so the sign is trimmed about 5 mV
+high and code 32 closes. The cause of the extra 5 mV on the top plates in
+calibration (the zero release timing of the new logic, or kickback onto
+the larger input pairs) is not found yet, and the row stays open.
+
+In the same run the operating point of one ramp segment and of the wake
+deck at ss_cold failed with too small a timestep, so those two rows gave
+no value at ss_cold. The search at ss_cold ran and now presented +16.6 mV
+to f2, which the first circuit trimmed to zero, but still 0.0 mV to f0.
+The ramp at ff_hot is met (no missing code, no reversal).

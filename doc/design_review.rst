@@ -305,12 +305,12 @@ C1 to C12 come from the review of the first circuit.
    * - C7
      - Schematics written by scripts and joined only by labels.
      - misleads a reader
-     - Open. trim_ladder.sch now has its drawing script.
-     - none yet
+     - Partly fixed. The logic is 24 gate leaf cells drawn with wires under hand-written seq and enc subcircuits, and their check decks are plain decks. The analog cells are still drawn by scripts/draw as device grids joined by labels.
+     - make netlists; make check DECK=seq_check and DECK=enc_check
    * - C8
      - Wake fails at ss_cold (operating point) and ff_hot.
      - blocks the wake row
-     - The bench forces sleep nodes through conductances that act only while pd is high. ff_hot passes; ss_cold gave 4 wrong codes from its calibration.
+     - The bench forces sleep nodes through conductances that act only while pd is high. tt and ff_hot pass; at ss_cold the deck's operating point failed again (timestep too small) in the CI run of f2186e9.
      - wake rows (pending at ss_cold)
    * - C9
      - A decision near the trip point left a rail at mid-supply.

@@ -23,28 +23,28 @@ The design, its nets, clocks, DAC groups and calibration states are in [doc/desi
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet). They come from the sign-off run of `.ci/run` on a clean clone of commit fc4bd37 (the CI run), whose circuits, benches and measurement code are the ones committed here. Only the project's own trim-path rows, the pending list and the documents changed after it.
+All figures are from the schematic (no layout is drawn yet). They come from the sign-off run of `.ci/run` on a clean clone of commit f2186e9 (the CI run), whose circuits, benches and measurement code are the ones committed here. Only the documents and the pending list changed after it.
 
 | figure | specification | result | corner | run |
 | --- | --- | --- | --- | --- |
 | SNDR, 128 coherent conversions of a 63/128 fs sine | 35 dB or more | 36.4 dB | tt | CI run |
-| total power at 100 MS/s | 1.8 mW or less | 1.04 mW | tt | CI run |
-| ramp of 128 conversions: missing codes, reversals | none, none | 0 and 0 | tt | CI run |
-| | | 14 and 16, unmet | ss_cold | CI run |
-| | | 1 and 0, unmet | ff_hot | CI run |
+| total power at 100 MS/s | 1.8 mW or less | 1.11 mW | tt | CI run |
+| ramp of 128 conversions: missing codes, reversals | none, none | 2 and 0 (codes 7 and 32), unmet | tt | CI run |
+| | | no value: one record segment's operating point failed (timestep too small), unmet | ss_cold | CI run |
+| | | 0 and 0 | ff_hot | CI run |
 | wrong codes 50 ns or more after power-down release | none | 0 | tt, ff_hot | CI run |
-| | | 4, unmet | ss_cold | CI run |
-| trim range, worst comparator | -40 to +40 mV or wider | -36.4 to +52.0 mV, unmet | tt | CI run |
-| | | -38.9 to +45.0 mV, unmet | ss_cold | CI run |
-| | | -18.4 to +41.1 mV, unmet | ff_hot | CI run |
-| | | -0.9 to +18.5 mV at the worst of 8 mismatch samples, unmet | tt | CI run |
-| largest trim step | 5 mV or less | 3.96, 3.40, 3.67 mV; 4.49 mV on the samples | tt, ss_cold, ff_hot | CI run |
-| power-down current of vdda | 10 uA or less | 1.24 uA (vddd draws 182 uA) | ff_hot | CI run |
-| trim-path gate error after a code step, first strobe (own row, 0.12) | | 0.91, 1.74, 0.61 of a code, unmet | tt, ss_cold, ff_hot | CI run |
-| trim-path gate error after a code step, second strobe (own row, 0.1) | | 0.09, 0.33, 0.04 of a code | tt, ss_cold, ff_hot | CI run |
-| CPU time a conversion (1269 MOS devices) | | 17 to 19 s | every corner | CI run |
+| | | no value: the deck's operating point failed (timestep too small), unmet | ss_cold | CI run |
+| trim range, worst comparator | -40 to +40 mV or wider | -48.6 to +52.8 mV | tt | CI run |
+| | | -44.1 to +40.8 mV | ss_cold | CI run |
+| | | -41.2 to +61.5 mV | ff_hot | CI run |
+| | | -32.1 to +41.4 mV at the worst of 8 mismatch samples (low side unmet on 2 samples) | tt | CI run |
+| largest trim step | 5 mV or less | 4.75, 4.21, 4.90 mV; 4.86 mV on the samples | tt, ss_cold, ff_hot | CI run |
+| power-down current | 10 uA or less (vdda) | 1.25 uA from vdda, 1.68 uA from vddd | ff_hot | CI run |
+| trim-path gate error after a code step, first strobe (own row, 0.12) | | 0.94, 1.65, 0.68 of a code, unmet | tt, ss_cold, ff_hot | CI run |
+| trim-path gate error after a code step, second strobe (own row, 0.1) | | 0.09, 0.30 (unmet), 0.04 of a code | tt, ss_cold, ff_hot | CI run |
+| CPU time a conversion (about 1260 MOS devices) | | 16.7 to 21.0 s | every corner | CI run |
 
-SNDR and the ramp are met at tt. At ss_cold a comparator needs more than 1 ns for a small input, so in calibration the fine fold closes after the fine flash strobe and the fine outer comparators are trimmed to the wrong threshold. The trim span is short at the low end and too narrow for the offsets of the mismatch samples. The design notes give the causes, and everything that is unmet or not built yet is listed in `signoff/pending` with its reason.
+SNDR is met at tt, and the trim range and steps are met at every corner without mismatch. The ramp at tt, which the previous CI run met, now misses codes 7 and 32: in calibration the coarse sign sees a presented zero of +7.2 mV instead of about +2 mV, and the narrower codes follow from that. At ss_cold the operating point of one ramp segment and of the wake deck failed with too small a timestep, so those rows gave no value. On the mismatch samples the high side is now covered and the low side misses on two of eight samples, the trim path does not settle by the first strobe after a code change, and the kickback of the coarse flash strobe moves the fine sign's trip point by about 1 LSB. The design notes give the causes, and everything that is unmet or not built yet is listed in `signoff/pending` with its reason.
 
 ## Running it
 
@@ -62,7 +62,7 @@ and the tests, which CI runs first:
 
 `bash .ci/run` builds the netlists, runs the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
-The CI run took 62 minutes of wall time on eight cores (sign-off 59 minutes), which misses the 30-minute aim of the specification. Each converter bench simulates 1269 MOS devices, first for a trim search of 50 calibration periods in one transient and then for its record in eight parallel segments, at 17 to 19 CPU seconds a period. Four of them (one sndr and three ramps) run beside three wake runs, eleven trim runs and the planted crossed-tap fault on the trim-path bench.
+The CI run took about 80 minutes of wall time on eight cores (sign-off 4669 s), which misses both the 30-minute aim of the specification and the project's 60-minute aim. Each converter bench simulates about 1260 MOS devices, first for a trim search of 50 calibration periods in one transient and then for its record in eight parallel segments, at 17 to 21 CPU seconds a period. Four of them (one sndr and three ramps) run beside three wake runs, eleven trim runs, the trim-path bench and the planted crossed-tap fault on it, so the record segments load the eight cores about four times over. The kickback bench has no row yet, so sign-off does not run it.
 
 The project uses the IHP SG13G2 kit installed under `$PDK_ROOT` (`/opt/pdk/ihp-sg13g2`) and the `signoff` command installed on the machine's path.
 
