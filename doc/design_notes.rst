@@ -374,3 +374,15 @@ deck at ss_cold failed with too small a timestep, so those two rows gave
 no value at ss_cold. The search at ss_cold ran and now presented +16.6 mV
 to f2, which the first circuit trimmed to zero, but still 0.0 mV to f0.
 The ramp at ff_hot is met (no missing code, no reversal).
+
+Trim bench read window at ss_cold
+---------------------------------
+
+A run of the trim bench at ss_cold stopped with "stopped at 4131.200 ns,
+outside the read window of cycle 344". The bench stops the transient at
+the first time point after the read time and needs it within the 0.1 ns
+before the inputs change, but with nothing switching there a long step
+at ss_cold jumped past the window. A pulse source with an edge at the read
+time now puts a time point there in every cycle, and the runs of the trim
+bench after the change, including the CI run of commit f2186e9, read
+every cycle.

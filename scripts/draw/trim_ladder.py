@@ -3,7 +3,7 @@ import sys
 from schematic import Sch
 
 SHEET = 260.0  # rppd ohms a square
-END_OHM_UM = 35.0
+END_OHM_UM = 35.0  # rppd resistance at each end, over the width
 REFERENCE_OHMS = 22800.0
 TRIM_OHMS = 8000.0
 
@@ -18,7 +18,6 @@ TRIM = [0.1200, 0.1424, 0.1628, 0.1821, 0.2004, 0.2184, 0.2315, 0.2442, 0.2561, 
 def size(ohms):
     squares = ohms / SHEET
     width = 10.0 if squares < 0.5 else 4.0 if squares < 2.0 else 2.0 if squares < 8.0 else 1.0
-    # each rppd end adds 35 ohm um over the width
     body = ohms - 2 * END_OHM_UM / width
     return f"{width:g}u", f"{body / SHEET * width:.3f}u"
 
