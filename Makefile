@@ -11,7 +11,7 @@ CORNER ?= tt
 # mismatch samples of a bench run, 0 for the corner alone
 SAMPLES ?= 0
 
-.PHONY: all netlists header bench test signoff clean check draw
+.PHONY: all netlists header bench test signoff clean check draw metastable
 
 all: netlists header
 
@@ -53,6 +53,16 @@ check: netlists header
 	cp build/dev/.spiceinit build/check/$(CORNER)/
 	cd build/check/$(CORNER) && ngspice -b $(abspath benches/$(DECK).sp) > $(DECK).log 2>&1
 	grep -E '^[a-z_0-9.]+ = ' build/check/$(CORNER)/$(DECK).log
+
+# Converter held at the trip point of c0, at mid trim codes, outside CI
+metastable: netlists header build/dev/cells.spice
+	mkdir -p build/metastable/$(CORNER)
+	cp build/dev/.spiceinit build/metastable/$(CORNER)/
+	vdd=$$(sed -n 's/^\.param vdd=\([0-9.]*\).*/\1/p' build/dev/header_$(CORNER).spice); \
+	SIGNOFF_DIR=$(abspath build/metastable/$(CORNER)) SIGNOFF_HEADER=$(abspath build/dev/header_$(CORNER).spice) \
+	SIGNOFF_NETLIST=$(abspath build/dev/cells.spice) SIGNOFF_VDD=$$vdd SIGNOFF_CORNER=$(CORNER) \
+	python3 benches/metastable.py > build/metastable/$(CORNER)/metastable.log
+	cat build/metastable/$(CORNER)/metastable.log
 
 # Schematics drawn from device tables
 draw:

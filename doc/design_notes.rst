@@ -360,20 +360,45 @@ Ramp at tt lost two codes
 -------------------------
 
 The CI run of commit f2186e9 (schematic) met SNDR at tt (36.4 dB) but its
-ramp at tt missed codes 7 and 32, which the CI run of fc4bd37 had met. A
-ramp run with the second tap set of the trim note, on the same comparator
-and logic, had met it. The search of the failing run printed a presented
-target of +7.2 mV for the coarse sign in the zero state, where the
-1/8 LSB raise accounts for about 2 mV, so the sign is trimmed about 5 mV
-high and code 32 closes. The cause of the extra 5 mV on the top plates in
-calibration (the zero release timing of the new logic, or kickback onto
-the larger input pairs) is not found yet, and the row stays open.
+ramp at tt missed codes 7 and 32, which the CI run of fc4bd37 had met. Its
+search printed a presented target of +7.2 mV for the coarse sign in the
+zero state, where the 1/8 LSB raise accounts for about 2 mV.
 
-In the same run the operating point of one ramp segment and of the wake
-deck at ss_cold failed with too small a timestep, so those two rows gave
-no value at ss_cold. The search at ss_cold ran and now presented +16.6 mV
-to f2, which the first circuit trimmed to zero, but still 0.0 mV to f0.
-The ramp at ff_hot is met (no missing code, no reversal).
+A probe of the first calibration periods at tt (schematic) found the extra
+5 mV. When the zero is released, the N side's c1 unit falls from VDD into
+vcal, and the gate edge of its driver kicks vcal as well. With 4.25 kohm
+segments vcal rose from 0.148 V to 0.40 V and was still at 0.375 V at the
+coarse sign's strobe, with the c1 bottom plate at 0.52 V. The fine ladder
+now has 550 ohm segments (260 uA at tt, in calibration only) and an 8 um
+head switch. The same probe then gives +2.07 mV at tt with the plate
+settled on vcal before the strobe. At ss_cold the presented zero falls from
++13.5 mV to +2.0 mV at the decision.
+
+A ramp at tt after the change (``signoff sim`` of the ramp bench,
+schematic) still misses codes 7 and 32, with no reversal. Its code counts
+show every code beside a coarse boundary narrowed (codes 15, 24, 39, 48
+and 56 are hit once, 7 and 32 never, where the others are hit about
+twice), which points at a gain error between the coarse and fine sections
+rather than at one trim. The likely cause is the loss on cf at the coarse
+flash strobe (8% at tt, see the kickback note), which grew with the larger
+input pairs of the resized comparator. Once a comparator is strobed, the
+channels of its input pair add to the capacitance on its inputs, so a DAC
+move made after the strobe is attenuated more than the sampled signal. The
+coarse move changes by up to 6 units after the coarse flash, and 8% of
+that is about half an LSB at the segment edges, while calibration presents
+its thresholds with moves of only 1 and 4 units. This is not yet shown by
+a run, and the row stays open with the kickback repair.
+
+The operating point of one ramp segment and of the wake deck at ss_cold
+failed in the same CI run with too small a timestep. The search deck at
+ss_cold with the new ladder failed the same way, with every node voltage
+not a number after gmin stepping, source stepping and the transient
+operating point. Four variants of that deck converged (rshunt of 1e12 ohm,
+gmin of 1e-10 S, uic, and supplies that rise from zero) and gave the same
+top-plate voltages within 0.02 mV at the first coarse strobe. The
+converter benches now raise both supplies from zero over the first
+nanosecond, so the operating point is that of an unpowered circuit. The
+ramp at ss_cold after the change is recorded in the README.
 
 Trim bench read window at ss_cold
 ---------------------------------

@@ -144,10 +144,10 @@ def cdac():
 def fine_ladder():
     ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "enb"), ("opin", "vcal")]
     taps = ["head", "t7", "t6", "t5", "t4", "t3", "t2", "vcal", "vss"]
-    devices = [("pmos", "M1", ("4u", "0.13u", 2), ("vdd", "enb", "head", "vdd"), "under 1 % of the string at ss_cold")]
+    devices = [("pmos", "M1", ("8u", "0.13u", 4), ("vdd", "enb", "head", "vdd"), "about 5 % of the string, sets vcal a little under VDD/8")]
     for index in range(8):
-        note = "4.25 kohm segments, 35 uA at tt, fast recovery of vcal" if index == 0 else ""
-        devices.append(("rppd", f"R{index + 1}", ("0.5u", "8u", "vss"), (taps[index], taps[index + 1]), note))
+        note = "550 ohm segments, 260 uA at tt in calibration only" if index == 0 else ""
+        devices.append(("rppd", f"R{index + 1}", ("2u", "4u", "vss"), (taps[index], taps[index + 1]), note))
     devices.append(("cpara", "C1", "3f", ("vcal", "vss"), "route to the calibration driver"))
     write("fine_ladder", ports, devices)
 
