@@ -1,4 +1,4 @@
-* Sampling front end and DAC: tracking, neutral pattern, moves, folds and gain losses
+* Sampling front end and DAC: tracking, neutral pattern, moves, folds, gain losses and device stress
 
 .include header.spice
 .include ../../netlist/bootsw.spice
@@ -116,8 +116,9 @@ xrf_n cf_n rstf vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xcf_p cf_p 0 cap_cmim w=6u l=6u m=1
 xcf_n cf_n 0 cap_cmim w=6u l=6u m=1
 
-.save v(top_p) v(top_n) v(cf_p) v(cf_n) v(bus_p) v(bus_n) v(rst) v(inp) v(inn)
-+ v(vdda) i(vdda) i(vddb) i(vddf) i(vddr) i(vddl) v(smp_s) v(smpb_s) i(vsmp) i(vsmpb)
+* Every node is saved, because the stress section reads the internal nodes of
+* every switch and driver.
+.save all
 
 .control
 set noaskquit
@@ -150,6 +151,20 @@ let clock_mw = 0
 let smp_ff = 0
 let smpb_ff = 0
 let ladder_ua = 0
+let top_over = 0
+let top_over_at = 0
+let flash_over = 0
+let flash_over_at = 0
+let devices = 0
+let stress_gs = vector(256) * 0 + 1e9
+let stress_gd = vector(256) * 0 + 1e9
+let stress_gb = vector(256) * 0 + 1e9
+let stress_junction = vector(256) * 0 + 1e9
+let stress_time = vector(256) * 0 + 1e9
+let stress_mim = 0
+let bootsw_end = 0
+let foldsw_end = 0
+set stress_names = ( )
 
 * The first run samples near +-60 degrees and carries the moves. The other two
 * sample near the zero crossings and near 30 degrees, where the slope is steep.
@@ -257,6 +272,220 @@ foreach phase 17.66 146.3 171.3
     let const.smp_ff = abs(q_smp) / vsup * 1e15
     let const.smpb_ff = abs(q_smpb) / vsup * 1e15
     let const.lsb = lsb
+
+* OVERSHOOT ABOVE VDD, FOUR PERIODS
+    let win = time ge 20n
+    let top_peak = vecmax(v(top_p) * win)
+    let x = vecmax(v(top_n) * win)
+    let top_side = top_p
+    if x > top_peak
+      let top_peak = x
+      let top_side = top_n
+    end
+    let flash_peak = vecmax(v(cf_p) * win)
+    let x = vecmax(v(cf_n) * win)
+    let flash_side = cf_p
+    if x > flash_peak
+      let flash_peak = x
+      let flash_side = cf_n
+    end
+    let t_top = 1e9
+    let t_flash = 1e9
+    let level = top_peak - 1m
+    meas tran t_top when top_side=$&level rise=1 from=20n
+    let level = flash_peak - 1m
+    meas tran t_flash when flash_side=$&level rise=1 from=20n
+    if t_top > 1e8 | t_flash > 1e8
+      let const.failed = const.failed + 1
+    end
+    let const.top_over = top_peak - vsup
+    let const.flash_over = flash_peak - vsup
+    let const.top_over_at = (t_top - 10n * floor(t_top / 10n)) * 1e9
+    let const.flash_over_at = (t_flash - 10n * floor(t_flash / 10n)) * 1e9
+
+* DEVICE STRESS, FOUR PERIODS
+* Each cell table gives drain, gate, source and bulk of every MOS device, and
+* each instance list the nets on the cell's pins. Both must follow the cells.
+* The time over the oxide limit tells an edge's spike from a held level.
+    let gnd = time * 0
+    let oxide_limit = 1.45
+    set bootsw_dev = ( m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 )
+    set bootsw_d = ( in in cap gate boot gate shield pass pass pass enb enb )
+    set bootsw_g = ( gate gate gate pass enb vdd enb en gate en en en )
+    set bootsw_s = ( out boot vdd cap vss shield vss boot boot vdd vdd vss )
+    set bootsw_b = ( vss vss cap cap vss vss vss vss vss vdd vdd vss )
+    set foldsw_dev = ( m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 )
+    set foldsw_d = ( b a cap gate boot gate enb enb pass pass pass )
+    set foldsw_g = ( gate gate gate pass enb vdd en en en gate en )
+    set foldsw_s = ( a boot vdd cap vss en vdd vss boot boot vdd )
+    set foldsw_b = ( vss vss cap cap vss vss vdd vss vss vss vdd )
+    set driver_dev = ( m1 m2 m3 m4 m5 m6 )
+    set driver_d = ( bus out vdd up out down )
+    set driver_g = ( smp smpb hib smp smpb hib )
+    set driver_s = ( out bus up out down vlo )
+    set driver_b = ( vss vdd vdd vdd vss vss )
+    let n = 0
+
+* bootstrapped input switches
+    set on_in = ( inp inn )
+    set on_out = ( bus_p bus_n )
+    let i = 1
+    foreach inst xbs_p xbs_n
+      set net = $on_in[$&i]
+      let node_in = {$net}
+      set net = $on_out[$&i]
+      let node_out = {$net}
+      let node_en = en
+      let node_vdd = vddb
+      let node_vss = gnd
+      foreach internal gate cap boot pass enb shield
+        let node_{$internal} = gnd + 1e9
+        let node_{$internal} = {$inst}.{$internal}
+      end
+      let node_c1 = node_cap - node_boot
+      let x = 1e9
+      let x = vecmax(abs(node_c1) * win)
+      if x > const.stress_mim
+        let const.stress_mim = x
+        set worst_mim = "{$inst}.c1"
+      end
+      let k = 1
+      foreach dev $bootsw_dev
+        set term_drain = $bootsw_d[$&k]
+        set term_gate = $bootsw_g[$&k]
+        set term_source = $bootsw_s[$&k]
+        set term_bulk = $bootsw_b[$&k]
+        let const.stress_gs[n] = vecmax(abs(node_{$term_gate} - node_{$term_source}) * win)
+        let const.stress_gd[n] = vecmax(abs(node_{$term_gate} - node_{$term_drain}) * win)
+        let const.stress_gb[n] = vecmax(abs(node_{$term_gate} - node_{$term_bulk}) * win)
+        let const.stress_junction[n] = vecmax(abs(node_{$term_drain} - node_{$term_bulk}) * win)
+        let over = (abs(node_{$term_gate} - node_{$term_source}) gt oxide_limit) | (abs(node_{$term_gate} - node_{$term_drain}) gt oxide_limit)
+        let t_over = 1e9
+        meas tran t_over integ over from=20n to=60n
+        let const.stress_time[n] = t_over * 1e12
+        let x = 1e9
+        let x = vecmax(abs(node_{$term_source} - node_{$term_bulk}) * win)
+        if x > const.stress_junction[n]
+          let const.stress_junction[n] = x
+        end
+        set stress_names = ( $stress_names {$inst}.$dev )
+        let n = n + 1
+        let k = k + 1
+      end
+      let i = i + 1
+    end
+
+    let const.bootsw_end = n
+
+* folding switches
+    set on_a = ( top_n top_p top_p top_n )
+    set on_b = ( cf_p cf_n cf_p cf_n )
+    set on_en = ( fs fs fc fc )
+    let i = 1
+    foreach inst xfs_p xfs_n xfc_p xfc_n
+      set net = $on_a[$&i]
+      let node_a = {$net}
+      set net = $on_b[$&i]
+      let node_b = {$net}
+      set net = $on_en[$&i]
+      let node_en = {$net}
+      let node_vdd = vddf
+      let node_vss = gnd
+      foreach internal gate cap boot pass enb
+        let node_{$internal} = gnd + 1e9
+        let node_{$internal} = {$inst}.{$internal}
+      end
+      let node_c1 = node_cap - node_boot
+      let x = 1e9
+      let x = vecmax(abs(node_c1) * win)
+      if x > const.stress_mim
+        let const.stress_mim = x
+        set worst_mim = "{$inst}.c1"
+      end
+      let k = 1
+      foreach dev $foldsw_dev
+        set term_drain = $foldsw_d[$&k]
+        set term_gate = $foldsw_g[$&k]
+        set term_source = $foldsw_s[$&k]
+        set term_bulk = $foldsw_b[$&k]
+        let const.stress_gs[n] = vecmax(abs(node_{$term_gate} - node_{$term_source}) * win)
+        let const.stress_gd[n] = vecmax(abs(node_{$term_gate} - node_{$term_drain}) * win)
+        let const.stress_gb[n] = vecmax(abs(node_{$term_gate} - node_{$term_bulk}) * win)
+        let const.stress_junction[n] = vecmax(abs(node_{$term_drain} - node_{$term_bulk}) * win)
+        let over = (abs(node_{$term_gate} - node_{$term_source}) gt oxide_limit) | (abs(node_{$term_gate} - node_{$term_drain}) gt oxide_limit)
+        let t_over = 1e9
+        meas tran t_over integ over from=20n to=60n
+        let const.stress_time[n] = t_over * 1e12
+        let x = 1e9
+        let x = vecmax(abs(node_{$term_source} - node_{$term_bulk}) * win)
+        if x > const.stress_junction[n]
+          let const.stress_junction[n] = x
+        end
+        set stress_names = ( $stress_names {$inst}.$dev )
+        let n = n + 1
+        let k = k + 1
+      end
+      let i = i + 1
+    end
+
+    let const.foldsw_end = n
+
+* bottom-plate drivers and DAC units
+    foreach side p n
+      foreach group u8 u4 u2 u1 d8 d4 d2 d1 c1 r16 r17
+        set inst = "xdac.xdrv_{$side}_{$group}"
+        set net = "xdac.b{$side}_{$group}"
+        let node_out = {$net}
+        set net = "bus_{$side}"
+        let node_bus = {$net}
+        set net = "hb{$side}_{$group}"
+        let node_hib = {$net}
+        let node_smp = smp
+        let node_smpb = smpb
+        let node_vdd = vdda
+        let node_vlo = gnd
+        let node_vss = gnd
+        strcmp other "{$side}{$group}" nc1
+        if $other = 0
+          let node_vlo = vcal
+        end
+        let node_up = gnd + 1e9
+        let node_down = gnd + 1e9
+        let node_up = {$inst}.up
+        let node_down = {$inst}.down
+        set net = "top_{$side}"
+        let x = 1e9
+        let x = vecmax(abs({$net} - node_out) * win)
+        if x > const.stress_mim
+          let const.stress_mim = x
+          set worst_mim = "xdac.xcap_{$side}.{$group}"
+        end
+        let k = 1
+        foreach dev $driver_dev
+          set term_drain = $driver_d[$&k]
+          set term_gate = $driver_g[$&k]
+          set term_source = $driver_s[$&k]
+          set term_bulk = $driver_b[$&k]
+          let const.stress_gs[n] = vecmax(abs(node_{$term_gate} - node_{$term_source}) * win)
+          let const.stress_gd[n] = vecmax(abs(node_{$term_gate} - node_{$term_drain}) * win)
+          let const.stress_gb[n] = vecmax(abs(node_{$term_gate} - node_{$term_bulk}) * win)
+          let const.stress_junction[n] = vecmax(abs(node_{$term_drain} - node_{$term_bulk}) * win)
+          let over = (abs(node_{$term_gate} - node_{$term_source}) gt oxide_limit) | (abs(node_{$term_gate} - node_{$term_drain}) gt oxide_limit)
+          let t_over = 1e9
+          meas tran t_over integ over from=20n to=60n
+          let const.stress_time[n] = t_over * 1e12
+          let x = 1e9
+          let x = vecmax(abs(node_{$term_source} - node_{$term_bulk}) * win)
+          if x > const.stress_junction[n]
+            let const.stress_junction[n] = x
+          end
+          set stress_names = ( $stress_names {$inst}.$dev )
+          let n = n + 1
+          let k = k + 1
+        end
+      end
+    end
+    let const.devices = n
   end
   let const.run = const.run + 1
 end
@@ -339,6 +568,83 @@ echo "sampling_clock_power_mw = $&clock_mw"
 echo "smp_load_ff = $&smp_ff"
 echo "smpb_load_ff = $&smpb_ff"
 echo "ladder_current_ua = $&ladder_ua"
+* WORST DEVICE
+let k = 0
+let gs = 0
+let gd = 0
+let gb = 0
+let junction = 0
+let cell_oxide = vector(3) * 0
+let over_time = 0
+set worst_time = none
+while k < devices
+  let j = k + 1
+  set name = $stress_names[$&j]
+  if stress_gs[k] > gs
+    let gs = stress_gs[k]
+    set worst_gs = $name
+  end
+  if stress_gd[k] > gd
+    let gd = stress_gd[k]
+    set worst_gd = $name
+  end
+  if stress_gb[k] > gb
+    let gb = stress_gb[k]
+    set worst_gb = $name
+  end
+  if stress_junction[k] > junction
+    let junction = stress_junction[k]
+    set worst_junction = $name
+  end
+  if stress_time[k] > over_time
+    let over_time = stress_time[k]
+    set worst_time = $name
+  end
+  let cell = 2
+  if k < foldsw_end
+    let cell = 1
+  end
+  if k < bootsw_end
+    let cell = 0
+  end
+  if stress_gs[k] > cell_oxide[cell]
+    let cell_oxide[cell] = stress_gs[k]
+  end
+  if stress_gd[k] > cell_oxide[cell]
+    let cell_oxide[cell] = stress_gd[k]
+  end
+  let k = k + 1
+end
+if gs > 1e8 | gd > 1e8 | gb > 1e8 | junction > 1e8 | stress_mim > 1e8 | over_time > 1e8 | devices < 1
+  let failed = failed + 1
+end
+echo "stress_devices = $&devices"
+echo "gate_source_max_v = $&gs"
+echo "gate_source_max_device = $worst_gs"
+echo "gate_drain_max_v = $&gd"
+echo "gate_drain_max_device = $worst_gd"
+let x = cell_oxide[0]
+echo "bootsw_oxide_max_v = $&x"
+let x = cell_oxide[1]
+echo "foldsw_oxide_max_v = $&x"
+let x = cell_oxide[2]
+echo "dac_driver_oxide_max_v = $&x"
+echo "oxide_over_limit_ps = $&over_time"
+echo "oxide_over_limit_device = $worst_time"
+echo "gate_bulk_max_v = $&gb"
+echo "gate_bulk_max_device = $worst_gb"
+echo "junction_max_v = $&junction"
+echo "junction_max_device = $worst_junction"
+echo "mim_max_v = $&stress_mim"
+echo "mim_max_device = $worst_mim"
+let x = lsb * 64 + top_over
+echo "top_peak_v = $&x"
+echo "top_overshoot_v = $&top_over"
+echo "top_overshoot_at_ns = $&top_over_at"
+let x = lsb * 64 + flash_over
+echo "flash_peak_v = $&x"
+echo "flash_overshoot_v = $&flash_over"
+echo "flash_overshoot_at_ns = $&flash_over_at"
 echo "failed_measures = $&failed"
 .endc
 

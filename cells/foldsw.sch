@@ -4,67 +4,112 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 40 -400 0 0 {name=p1 lab=a}
-C {iopin.sym} 40 -370 0 0 {name=p2 lab=b}
-C {ipin.sym} 40 -340 0 0 {name=p3 lab=en}
-C {iopin.sym} 40 -310 0 0 {name=p4 lab=vdd}
-C {iopin.sym} 40 -280 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=M1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -130 0 1 {name=p6 lab=b}
-C {lab_pin.sym} 180 -100 0 0 {name=p7 lab=gate}
-C {lab_pin.sym} 220 -70 0 1 {name=p8 lab=a}
-C {lab_pin.sym} 220 -100 0 1 {name=p9 lab=vss}
-T {550 ohm at ss_cold, 0.5 ns settling with the boost delay} 230 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -100 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 -130 0 1 {name=p10 lab=a}
-C {lab_pin.sym} 600 -100 0 0 {name=p11 lab=gate}
-C {lab_pin.sym} 640 -70 0 1 {name=p12 lab=boot}
-C {lab_pin.sym} 640 -100 0 1 {name=p13 lab=vss}
-T {lifts the capacitor bottom to a within 150 ps} 650 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -100 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 -130 0 1 {name=p14 lab=vdd}
-C {lab_pin.sym} 1020 -100 0 0 {name=p15 lab=gate}
-C {lab_pin.sym} 1060 -70 0 1 {name=p16 lab=cap}
-C {lab_pin.sym} 1060 -100 0 1 {name=p17 lab=cap}
-T {recharge from vdd, gated by the switch gate} 1070 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -100 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 -130 0 1 {name=p18 lab=cap}
-C {lab_pin.sym} 1440 -100 0 0 {name=p19 lab=enb}
-C {lab_pin.sym} 1480 -70 0 1 {name=p20 lab=gate}
-C {lab_pin.sym} 1480 -100 0 1 {name=p21 lab=cap}
-T {sees VDD + v(a) on its gate oxide while on} 1490 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 120 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 90 0 1 {name=p22 lab=boot}
-C {lab_pin.sym} 180 120 0 0 {name=p23 lab=enb}
-C {lab_pin.sym} 220 150 0 1 {name=p24 lab=vss}
-C {lab_pin.sym} 220 120 0 1 {name=p25 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 120 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 90 0 1 {name=p26 lab=gate}
-C {lab_pin.sym} 600 120 0 0 {name=p27 lab=vdd}
-C {lab_pin.sym} 640 150 0 1 {name=p28 lab=en}
-C {lab_pin.sym} 640 120 0 1 {name=p29 lab=vss}
-T {discharges the gate into en, never above vdd across it} 650 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 120 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 90 0 1 {name=p30 lab=vdd}
-C {lab_pin.sym} 1020 120 0 0 {name=p31 lab=en}
-C {lab_pin.sym} 1060 150 0 1 {name=p32 lab=enb}
-C {lab_pin.sym} 1060 120 0 1 {name=p33 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 120 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 90 0 1 {name=p34 lab=enb}
-C {lab_pin.sym} 1440 120 0 0 {name=p35 lab=en}
-C {lab_pin.sym} 1480 150 0 1 {name=p36 lab=vss}
-C {lab_pin.sym} 1480 120 0 1 {name=p37 lab=vss}
-T {fast fall of enb starts the boost} 1490 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 340 0 0 {name=C1 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 310 0 0 {name=p38 lab=cap}
-C {lab_pin.sym} 200 370 0 0 {name=p39 lab=boot}
-T {123 fF, five times the gate load} 230 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 620 340 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 620 310 0 0 {name=p40 lab=cap}
-C {lab_pin.sym} 620 370 0 0 {name=p41 lab=vss}
-T {wire and plate of cap} 650 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 340 0 0 {name=C3 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1040 310 0 0 {name=p42 lab=boot}
-C {lab_pin.sym} 1040 370 0 0 {name=p43 lab=vss}
-T {bottom plate of C1 and wire} 1070 260 0 0 0.2 0.2 {}
-T {Drawn by scripts/draw/frontend.py from its device table. Change the script, not this file.} 0 -640 0 0 0.3 0.3 {}
+T {ENABLE} -260 -260 0 0 0.3 0.3 {}
+T {BOOTSTRAP} 330 -300 0 0 0.3 0.3 {}
+T {PASS NODE} 470 -170 0 0 0.3 0.3 {}
+T {SWITCH} 900 -300 0 0 0.3 0.3 {}
+C {iopin.sym} 900 240 0 0 {name=p2 lab=a}
+C {iopin.sym} 1180 -60 0 0 {name=p3 lab=b}
+C {ipin.sym} -340 0 0 0 {name=p1 lab=en}
+C {iopin.sym} -340 -360 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -340 360 0 0 {name=p5 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -100 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 -130 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -180 -100 0 1 {name=l2 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast fall of enb starts the boost} -170 120 0 0 0.2 0.2 {}
+T {equal to M8, enb rise clears boot} -170 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} -180 130 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} -180 100 0 1 {name=l4 lab=vss}
+N -340 0 -260 0 {}
+N -260 0 -260 -100 {}
+N -260 0 -260 100 {}
+N -260 -100 -220 -100 {}
+N -260 100 -220 100 {}
+N -180 -70 -180 0 {}
+N -180 0 -180 70 {}
+N -180 0 -60 0 {}
+N -60 0 -60 200 {}
+N -60 200 360 200 {}
+C {lab_pin.sym} -60 0 0 1 {name=l5 lab=enb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -200 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {recharge only, C1 refills while the switch is open} 200 -290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 -230 0 1 {name=l6 lab=vdd}
+C {lab_pin.sym} 400 -200 0 1 {name=l7 lab=cap}
+C {lab_pin.sym} 360 -200 0 0 {name=l8 lab=gate}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
+T {123 fF, about five times the gate load} 200 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 200 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum, holds the bottom of C1 while open} 200 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 230 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 400 200 0 1 {name=l10 lab=vss}
+N 400 -170 400 -100 {}
+N 400 -100 400 -30 {}
+N 400 30 400 100 {}
+N 400 100 400 170 {}
+N 400 -100 700 -100 {}
+N 400 100 520 100 {}
+N 520 100 620 100 {}
+N 620 100 800 100 {}
+C {lab_pin.sym} 400 -100 0 0 {name=l11 lab=cap}
+C {lab_pin.sym} 400 100 0 0 {name=l12 lab=boot}
+C {sg13g2_pr/cap_cpara.sym} 260 -60 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+T {wire and plate of cap} 100 -90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 -90 0 0 {name=l13 lab=cap}
+C {lab_pin.sym} 260 -30 0 0 {name=l14 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 100 0 0 {name=C3 model=cparasitic C=6f spiceprefix=X}
+T {bottom plate of C1 and wire} 80 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 70 0 0 {name=l15 lab=boot}
+C {lab_pin.sym} 260 130 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -40 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum, turns M4 off as en falls with little load on pass} 540 -170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 -70 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 520 -40 0 1 {name=l18 lab=vdd}
+C {lab_pin.sym} 480 -40 0 0 {name=l19 lab=en}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 70 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 um turns M4 on 15 ps sooner than 1 um at ss_cold} 440 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 70 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} 480 70 0 0 {name=l21 lab=en}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 70 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum, keeps pass on boot above vdd - vt} 560 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 70 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 580 70 0 0 {name=l23 lab=gate}
+N 520 -10 520 20 {}
+N 520 20 520 40 {}
+N 520 20 620 20 {}
+N 620 20 620 40 {}
+N 620 20 640 20 {}
+N 640 20 640 -70 {}
+N 640 -70 660 -70 {}
+C {lab_pin.sym} 640 20 0 1 {name=l24 lab=pass}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -70 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gate at 90% in 175 ps at ss_cold, wider loads the gate} 720 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 -70 0 1 {name=l25 lab=cap}
+N 700 -40 700 0 {}
+N 700 0 740 0 {}
+N 740 0 740 70 {}
+N 740 70 760 70 {}
+N 740 0 1040 0 {}
+N 1040 0 1040 70 {}
+N 1040 70 1060 70 {}
+C {lab_pin.sym} 740 0 0 1 {name=l26 lab=gate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 70 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {lifts the capacitor bottom to a within 150 ps} 820 120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 70 0 1 {name=l27 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 70 0 0 {name=M1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {255 to 306 ohm at ss_cold, cf settles in 0.5 ns} 1120 110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 70 0 1 {name=l28 lab=vss}
+N 800 40 800 20 {}
+N 800 20 900 20 {}
+N 900 20 900 160 {}
+N 900 160 1100 160 {}
+N 1100 160 1100 100 {}
+N 900 160 900 240 {}
+N 1100 40 1100 -60 {}
+N 1100 -60 1180 -60 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -200 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {discharges the gate into en, its gate at vdd keeps the oxide at VDD} 1020 -280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 -230 0 1 {name=l29 lab=gate}
+C {lab_pin.sym} 960 -200 0 0 {name=l30 lab=vdd}
+C {lab_pin.sym} 1000 -170 0 1 {name=l31 lab=en}
+C {lab_pin.sym} 1000 -200 0 1 {name=l32 lab=vss}

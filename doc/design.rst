@@ -159,6 +159,68 @@ r17    17    VSS           none                                    VSS
 The largest move is 15 units, so no top plate rises above VDD up to one
 LSB beyond full scale.
 
+Bootstrapped switches
+---------------------
+
+The input switches (bootsw, one a side) and the folding switches (foldsw,
+four a flash) are NMOS switches with the same bootstrap. While the switch
+is open, C1 is charged to VDD through M3 and its bottom is held at vss. When
+en rises, M4 joins the top of C1 to the switch gate and M2 lifts the bottom
+to the switch input, so the gate sits VDD above the input. M4 takes its gate
+from a pass node that follows the bottom of C1 while the switch is closed and
+returns to vdd when en falls, so M4 never sees more than VDD. The gate of an
+open bootsw is discharged through a two-device stack. foldsw discharges its
+gate into en through M6, whose gate is at vdd.
+
+====== ====== ======= ==================================================
+cell   pin    dir     function
+====== ====== ======= ==================================================
+both   en     in      closes the switch while high
+both   vdd    supply  analog supply
+both   vss    supply  analog ground
+bootsw in     in      analog input, also lifts C1
+bootsw out    out     sampling bus
+foldsw a      inout   the side that lifts C1 (top plate or cf)
+foldsw b      inout   the far side (cf or ff)
+====== ====== ======= ==================================================
+
+A fold closes on the decision of the strobe before it, and its flash input
+must settle before the next strobe 1.6 ns later. The front-end deck
+(``make check DECK=frontend``) closes a fold with a 50 ps edge and reads the
+flash input 0.5 ns later.
+
+Every oxide of the front end must stay within 1.45 V, apart from the spike
+of an edge. The front-end deck prints the largest gate-source, gate-drain
+and gate-bulk voltage over every MOS device of bootsw, foldsw and the
+drivers, the largest voltage across a MIM capacitor, and the overshoot of
+the top plates and coarse flash inputs above VDD, over four periods. It
+also prints how long any gate-source or gate-drain voltage stays above
+1.45 V. The schematic gives these figures (``make check DECK=frontend`` at
+each corner):
+
+============================== ========= ========= =========
+figure                         tt        ss_cold   ff_hot
+============================== ========= ========= =========
+bootsw gate oxide, V           1.56      1.44      1.66
+bootsw time over 1.45 V, ps    123       0         130
+foldsw gate oxide, V           1.29      1.23      1.41
+driver gate oxide, V           1.27      1.16      1.37
+gate-bulk, V                   2.16      1.96      2.36
+junction, V                    2.16      1.96      2.36
+MIM capacitor, V               1.22      1.09      1.34
+top-plate overshoot, mV        71        58        74
+coarse flash overshoot, mV     83        71        96
+fold settling at 0.5 ns, LSB   0.0026    0.0078    0.0027
+============================== ========= ========= =========
+
+The bootsw figure is M8 for about 33 ps after each rising edge of en, while
+the bottom of C1 floats below vss. The gate-bulk figure is M1 of a closed
+foldsw, whose gate sits VDD above an inverted channel, so the oxide sees
+the gate-source voltage. The junction figure is the drain of foldsw M6 on
+the boosted gate, and the wells of M3 and M4 sit at the same level. Both
+are reverse-biased junctions to the substrate, for which no rating was
+checked here. The time over the limit is the sum over the four periods.
+
 Calibration
 -----------
 

@@ -386,3 +386,41 @@ at ss_cold jumped past the window. A pulse source with an edge at the read
 time now puts a time point there in every cycle, and the runs of the trim
 bench after the change, including the CI run of commit f2186e9, read
 every cycle.
+
+Folding-switch gate oxide at ff_hot
+-----------------------------------
+
+The first folding switch drove the gate of its bootstrap PMOS M4 from enb,
+while the source and well of M4 sat on the boosted capacitor node. With a
+fold closed, the oxide of M4 saw VDD plus the top-plate voltage. The stress
+section of the front-end deck gives 2.33 V gate-source on M4 at ff_hot
+(schematic, the deck run on the netlist and device table of the first
+switch), against 1.45 V.
+
+M4 now takes its gate from a pass node, as in bootsw. M9 pulls the node to
+the capacitor bottom when en rises, M10 keeps it there once the bottom
+rises above VDD minus a threshold, and M11 returns it to vdd when en falls.
+With the new switch, ``make check DECK=frontend CORNER=ff_hot`` gives 1.41 V
+as the largest gate-source or gate-drain voltage of any foldsw device, which is M1 held off while the flash input overshoots
+at the fold edge.
+
+The pass node delays the boost slightly, because M4 now sees VDD on its
+gate instead of VDD plus the input. In a design deck of one switch at
+ss_cold (schematic, outside the benches, switch input held at 0.9 V) the
+gate reaches 90% of its boost 174 ps after en (165 ps before) and falls
+through the input level 95 ps after en falls (118 ps before). The
+on-resistance is 255 to 306 ohm for inputs from 0.7 to 1.0 V (255 to 320 ohm
+before). A wider M4 made the boost slower, because its drain loads the gate.
+In the front-end deck a fold settles to 0.0026, 0.0078 and 0.0027 LSB
+0.5 ns after its edge at tt, ss_cold and ff_hot (0.0023, 0.0069 and 0.0025
+LSB before).
+
+The same section shows that bootsw M8 sees 1.66 V gate-source at ff_hot
+(1.56 V at tt) for about 33 ps after each rising edge of en. The capacitor
+bottom floats for that moment between M5 turning off and M2 turning on,
+and follows the charge that the boosted gate draws down to -0.35 V. This
+is an edge spike, but it also forward-biases the junctions on the bottom
+node. In a deck of one bootsw at ff_hot (schematic, outside the benches) a
+3 um M5 with a slower fall of enb raised the bottom only to -0.22 V and
+slowed the boost by 36 ps, and a narrower M8 changed nothing, so it stays
+open.

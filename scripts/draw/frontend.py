@@ -63,49 +63,6 @@ def write(cell, ports, devices, **layout):
     print(f"wrote {path}")
 
 
-# BOOTSTRAPPED INPUT SWITCH
-def bootsw():
-    ports = [("ipin", "in"), ("opin", "out"), ("ipin", "en"), ("iopin", "vdd"), ("iopin", "vss")]
-    devices = [
-        ("nmos", "M1", ("24u", "0.13u", 6), ("in", "gate", "out", "vss"), "sampling switch, 80 ohm at ss_cold mid-rail"),
-        ("nmos", "M2", ("4u", "0.13u", 2), ("in", "gate", "boot", "vss"), "lifts the capacitor bottom to in"),
-        ("pmos", "M3", ("2u", "0.13u", 1), ("vdd", "gate", "cap", "cap"), "recharge from vdd, gated by the switch gate"),
-        ("pmos", "M4", ("8u", "0.13u", 2), ("cap", "pass", "gate", "cap"), "pass device, lifts the gate within 100 ps"),
-        ("nmos", "M5", ("1u", "0.13u", 1), ("boot", "enb", "vss", "vss"), "small, limits the in-to-vss spike at turn-off"),
-        ("nmos", "M6", ("4u", "0.13u", 2), ("gate", "vdd", "shield", "vss"), "keeps the discharge device below vdd"),
-        ("nmos", "M7", ("4u", "0.13u", 2), ("shield", "enb", "vss", "vss"), "discharges the gate in 100 ps"),
-        ("nmos", "M8", ("2u", "0.13u", 1), ("pass", "en", "boot", "vss"), "pulls pass to boot at turn-on"),
-        ("nmos", "M9", ("0.5u", "0.13u", 1), ("pass", "gate", "boot", "vss"), "lets pass follow boot fully while on"),
-        ("pmos", "M10", ("1u", "0.13u", 1), ("vdd", "en", "pass", "vdd"), "turns M4 off at once when en falls"),
-        ("pmos", "M11", ("2u", "0.13u", 1), ("vdd", "en", "enb", "vdd"), ""),
-        ("nmos", "M12", ("1u", "0.13u", 1), ("enb", "en", "vss", "vss"), ""),
-        ("cmim", "C1", ("16u", "16u"), ("cap", "boot"), "385 fF, seven times the gate load"),
-        ("cpara", "C2", "4f", ("cap", "vss"), "wire and plate of cap"),
-        ("cpara", "C3", "10f", ("boot", "vss"), "bottom plate of C1 and wire"),
-        ("cpara", "C4", "10f", ("out", "vss"), "bus wire to the drivers"),
-    ]
-    write("bootsw", ports, devices)
-
-
-# BOOTSTRAPPED FOLDING SWITCH
-def foldsw():
-    ports = [("iopin", "a"), ("iopin", "b"), ("ipin", "en"), ("iopin", "vdd"), ("iopin", "vss")]
-    devices = [
-        ("nmos", "M1", ("6u", "0.13u", 2), ("b", "gate", "a", "vss"), "550 ohm at ss_cold, 0.5 ns settling with the boost delay"),
-        ("nmos", "M2", ("4u", "0.13u", 2), ("a", "gate", "boot", "vss"), "lifts the capacitor bottom to a within 150 ps"),
-        ("pmos", "M3", ("1u", "0.13u", 1), ("vdd", "gate", "cap", "cap"), "recharge from vdd, gated by the switch gate"),
-        ("pmos", "M4", ("4u", "0.13u", 2), ("cap", "enb", "gate", "cap"), "sees VDD + v(a) on its gate oxide while on"),
-        ("nmos", "M5", ("0.5u", "0.13u", 1), ("boot", "enb", "vss", "vss"), ""),
-        ("nmos", "M6", ("1u", "0.13u", 1), ("gate", "vdd", "en", "vss"), "discharges the gate into en, never above vdd across it"),
-        ("pmos", "M7", ("2u", "0.13u", 1), ("vdd", "en", "enb", "vdd"), ""),
-        ("nmos", "M8", ("2u", "0.13u", 1), ("enb", "en", "vss", "vss"), "fast fall of enb starts the boost"),
-        ("cmim", "C1", ("9u", "9u"), ("cap", "boot"), "123 fF, five times the gate load"),
-        ("cpara", "C2", "2f", ("cap", "vss"), "wire and plate of cap"),
-        ("cpara", "C3", "6f", ("boot", "vss"), "bottom plate of C1 and wire"),
-    ]
-    write("foldsw", ports, devices)
-
-
 # BOTTOM-PLATE DRIVER
 def dac_driver():
     ports = [("iopin", "out"), ("iopin", "bus"), ("ipin", "smp"), ("ipin", "smpb"), ("ipin", "hib"),
@@ -153,6 +110,6 @@ def fine_ladder():
 
 
 if __name__ == "__main__":
-    cells = sys.argv[1:] or ["bootsw", "foldsw", "dac_driver", "cdac", "fine_ladder"]
+    cells = sys.argv[1:] or ["dac_driver", "cdac", "fine_ladder"]
     for cell in cells:
         globals()[cell]()
