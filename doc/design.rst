@@ -220,6 +220,8 @@ the gate-source voltage. The junction figure is the drain of foldsw M6 on
 the boosted gate, and the wells of M3 and M4 sit at the same level. Both
 are reverse-biased junctions to the substrate, for which no rating was
 checked here. The time over the limit is the sum over the four periods.
+The deck has no comparators, so it misses the larger overshoot of the
+flash inputs when the comparators reset, which the design notes record.
 
 Calibration
 -----------

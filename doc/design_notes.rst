@@ -410,7 +410,10 @@ ss_cold (schematic, outside the benches, switch input held at 0.9 V) the
 gate reaches 90% of its boost 174 ps after en (165 ps before) and falls
 through the input level 95 ps after en falls (118 ps before). The
 on-resistance is 255 to 306 ohm for inputs from 0.7 to 1.0 V (255 to 320 ohm
-before). A wider M4 made the boost slower, because its drain loads the gate.
+before). The gate settles 0.84 VDD above the input (0.83 VDD before),
+because M4's own gate now rides on the pass node and no longer loads the
+capacitor, so C1 keeps its 123 fF. A wider M4 made the boost slower,
+because its drain loads the gate.
 In the front-end deck a fold settles to 0.0026, 0.0078 and 0.0027 LSB
 0.5 ns after its edge at tt, ss_cold and ff_hot (0.0023, 0.0069 and 0.0025
 LSB before).
@@ -424,3 +427,30 @@ node. In a deck of one bootsw at ff_hot (schematic, outside the benches) a
 3 um M5 with a slower fall of enb raised the bottom only to -0.22 V and
 slowed the boost by 36 ps, and a narrower M8 changed nothing, so it stays
 open.
+
+Flash inputs above VDD in the converter
+---------------------------------------
+
+A four-period converter deck with a sine input and every trim code at 16
+(schematic, outside the benches, built with the deck writer of the
+converter benches) shows the overshoot that the front-end deck cannot,
+because that deck has no comparators and no sequencer:
+
+============================== ======= =========================
+node                           tt      ff_hot
+============================== ======= =========================
+top plates, at the hold edge   184 mV  167 mV (1.49 V)
+cf, at the comparator reset    239 mV  302 mV (1.62 V)
+ff, at the comparator reset    264 mV  305 mV (1.62 V)
+============================== ======= =========================
+
+The first circuit gives the same figures at ff_hot within 7 mV, so the
+folding switch does not cause them. When the strobes fall, the input pairs
+of the comparators on cf and ff return to VDD and pull the open flash
+inputs up through their gate capacitance, faster than the 1 um reset
+devices can hold them. With 4 um resets the same deck gives 144 mV on cf
+at ff_hot, but ff then peaks at 197 mV when the fine fold closes, so the
+widening was not taken. Both stay open. The same deck puts the largest
+gate oxide of every folding switch at 1.37 V at ff_hot (2.37 V on M4 in the
+first circuit) and bootsw M8 at 1.39 V, because the sequencer's enable
+edges are slower than the front-end deck's.
