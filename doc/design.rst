@@ -166,9 +166,10 @@ The input switches (bootsw, one a side) and the folding switches (foldsw,
 four a flash) are NMOS switches with the same bootstrap. While the switch
 is open, C1 is charged to VDD through M3 and its bottom is held at vss. When
 en rises, M4 joins the top of C1 to the switch gate and M2 lifts the bottom
-to the switch input, so the gate sits VDD above the input. M4 takes its gate
-from a pass node that follows the bottom of C1 while the switch is closed and
-returns to vdd when en falls, so M4 never sees more than VDD. The gate of an
+to the switch input, so the gate sits close to VDD above the input. M4
+takes its gate from a pass node that follows the bottom of C1 while the
+switch is closed and returns to vdd when en falls, so M4 never sees more
+than VDD. The gate of an
 open bootsw is discharged through a two-device stack. foldsw discharges its
 gate into en through M6, whose gate is at vdd.
 

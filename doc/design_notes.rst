@@ -416,7 +416,8 @@ capacitor, so C1 keeps its 123 fF. A wider M4 made the boost slower,
 because its drain loads the gate.
 In the front-end deck a fold settles to 0.0026, 0.0078 and 0.0027 LSB
 0.5 ns after its edge at tt, ss_cold and ff_hot (0.0023, 0.0069 and 0.0025
-LSB before).
+LSB before). The three new devices of each switch add 24 MOS devices to
+adc_core, which now holds 1285.
 
 The same section shows that bootsw M8 sees 1.66 V gate-source at ff_hot
 (1.56 V at tt) for about 33 ps after each rising edge of en. The capacitor
