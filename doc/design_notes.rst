@@ -379,15 +379,13 @@ schematic) still misses codes 7 and 32, with no reversal. Its code counts
 show every code beside a coarse boundary narrowed (codes 15, 24, 39, 48
 and 56 are hit once, 7 and 32 never, where the others are hit about
 twice), which points at a gain error between the coarse and fine sections
-rather than at one trim. The likely cause is the loss on cf at the coarse
-flash strobe (8% at tt, see the kickback note), which grew with the larger
-input pairs of the resized comparator. Once a comparator is strobed, the
-channels of its input pair add to the capacitance on its inputs, so a DAC
-move made after the strobe is attenuated more than the sampled signal. The
-coarse move changes by up to 6 units after the coarse flash, and 8% of
-that is about half an LSB at the segment edges, while calibration presents
-its thresholds with moves of only 1 and 4 units. This is not yet shown by
-a run, and the row stays open with the kickback repair.
+rather than at one trim. The ramp at tt was met before the comparator was
+resized, which points at what its larger input pairs add at the coarse
+flash strobe (the loss on cf of the kickback note). A loss that scales
+every charge on cf alike moves no threshold, so the part of it that
+depends on the decisions or on the common mode is the candidate. No run
+has shown the mechanism yet, and the row stays open with the kickback
+repair.
 
 The operating point of one ramp segment and of the wake deck at ss_cold
 failed in the same CI run with too small a timestep. The search deck at

@@ -290,8 +290,8 @@ C1 to C12 come from the review of the first circuit.
    * - C4
      - Fold-switch gate oxide sees 2.33 V at ff_hot.
      - device stress
-     - Open.
-     - none yet
+     - Fixed in foldsw. M4 takes its gate from a pass node as in bootsw (M9, M10, M11). The largest gate-source or gate-drain voltage of foldsw is 1.41 V at ff_hot in the front-end deck and 1.37 V in a four-period converter deck. Open: bootsw M8 at 1.66 V for about 33 ps per turn-on and the flash inputs at 1.62 V at the comparator reset (pending).
+     - make check DECK=frontend at every corner (stress figures, no row yet)
    * - C5
      - adc_core over 1000 MOS devices and about 28 CPU seconds a conversion.
      - sets CI time
@@ -305,7 +305,7 @@ C1 to C12 come from the review of the first circuit.
    * - C7
      - Schematics written by scripts and joined only by labels.
      - misleads a reader
-     - Partly fixed. The logic is 24 gate leaf cells drawn with wires under hand-written seq and enc subcircuits, and their check decks are plain decks. The analog cells are still drawn by scripts/draw as device grids joined by labels.
+     - Partly fixed. The logic is 24 gate leaf cells drawn with wires under hand-written seq and enc subcircuits, and their check decks are plain decks. bootsw and foldsw are drawn by hand with wires. cmp has no wires, and dac_driver, cdac, fine_ladder, tapsel5 and trim_ladder are still written by scripts/draw as device grids joined by labels.
      - make netlists; make check DECK=seq_check and DECK=enc_check
    * - C8
      - Wake fails at ss_cold (operating point) and ff_hot.
