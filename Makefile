@@ -11,7 +11,7 @@ CORNER ?= tt
 # mismatch samples of a bench run, 0 for the corner alone
 SAMPLES ?= 0
 
-.PHONY: all netlists header bench test signoff clean check draw
+.PHONY: all netlists header bench test signoff clean check draw crossings
 
 all: netlists header
 
@@ -53,6 +53,12 @@ check: netlists header
 	cp build/dev/.spiceinit build/check/$(CORNER)/
 	cd build/check/$(CORNER) && ngspice -b $(abspath benches/$(DECK).sp) > $(DECK).log 2>&1
 	grep -E '^[a-z_0-9.]+ = ' build/check/$(CORNER)/$(DECK).log
+
+# Shortest bench of every block at the crossings, outside CI, two ngspice processes at a time.
+# The report writes doc/crossings.rst and build/crossings/summary.csv, and fails on any miss.
+crossings: netlists header build/dev/cells.spice
+	python3 scripts/crossings.py run
+	python3 scripts/crossings.py report
 
 # Schematics drawn from device tables
 draw:
