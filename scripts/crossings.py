@@ -1,4 +1,3 @@
-"""Run the blocks' shortest benches at the crossings of the supply and temperature ranges, and report them."""
 import argparse
 import os
 import re
@@ -71,10 +70,8 @@ def run(job):
     start = time.time()
     with open(folder / "run.log", "w") as log:
         if deck == "trim_fs":
-            process, passive, vdd, temp = header.CORNERS[crossing]
             environment.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
-                               SIGNOFF_NETLIST=str(CELLS), SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp),
-                               SIGNOFF_CORNER=crossing, SIGNOFF_PROCESS=process)
+                               SIGNOFF_NETLIST=str(CELLS), SIGNOFF_VDD=str(header.CORNERS[crossing][2]))
             command = [sys.executable, str(ROOT / "benches" / "trim.py"), TRIM_LANE]
             code = subprocess.call(command, cwd=ROOT, env=environment, stdout=log, stderr=subprocess.STDOUT)
         else:
@@ -91,9 +88,7 @@ def run_all(crossings, decks, jobs):
         sys.exit(f"missing {' '.join(map(str, missing))}; make build/dev/cells.spice header first")
     order = [(crossing, deck) for deck in decks for crossing in crossings]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        codes = list(pool.map(run, order))
-    return codes
-
+        list(pool.map(run, order))
 
 
 # ROWS
@@ -223,6 +218,8 @@ def judge(value, low, high, vdd):
 
 def limit_text(low, high, vdd):
     low, high = (limit(vdd) if callable(limit) else limit for limit in (low, high))
+    if low is not None and low == high:
+        return f"exactly {low:g}"
     if low is not None and high is not None:
         return f"{low:g} to {high:g}"
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
@@ -379,7 +376,7 @@ def report(crossings, decks):
             wall = re.search(r"wall_s (\d+)", status.read_text()) if status.exists() else None
             sections += [f"{deck} ({BLOCKS[deck]})", "~" * (len(deck) + len(BLOCKS[deck]) + 3), ""]
             if stopped:
-                said = "was not made" if stopped == "not run" else f"did not finish cleanly ({stopped})"
+                said = "was not made" if stopped == "not run" else f"did not finish ({stopped})"
                 sections += [f"The run {said}.", ""]
                 misses.append(f"{crossing}, {deck}: the run {said}")
             elif wall:
@@ -409,7 +406,7 @@ def report(crossings, decks):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("step", choices=("run", "report"))
-    parser.add_argument("--crossings", nargs="+", default=list(header.CROSSINGS), choices=header.CROSSINGS)
+    parser.add_argument("--crossings", nargs="+", default=list(header.CROSSINGS), choices=list(header.CORNERS))
     parser.add_argument("--decks", nargs="+", default=list(DECKS), choices=DECKS)
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     arguments = parser.parse_args()
