@@ -11,7 +11,7 @@ CORNER ?= tt
 # mismatch samples of a bench run, 0 for the corner alone
 SAMPLES ?= 0
 
-.PHONY: all netlists header bench test signoff clean check draw metastable
+.PHONY: all netlists header bench test signoff clean check draw metastable crossings
 
 all: netlists header
 
@@ -63,6 +63,12 @@ metastable: netlists header build/dev/cells.spice
 	SIGNOFF_NETLIST=$(abspath build/dev/cells.spice) SIGNOFF_VDD=$$vdd SIGNOFF_CORNER=$(CORNER) \
 	python3 benches/metastable.py > build/metastable/$(CORNER)/metastable.log
 	cat build/metastable/$(CORNER)/metastable.log
+
+# Shortest bench of every block at the crossings, outside CI, two ngspice processes at a time.
+# The report writes doc/crossings.rst and build/crossings/summary.csv, and fails on any miss.
+crossings: netlists header build/dev/cells.spice
+	python3 scripts/crossings.py run
+	python3 scripts/crossings.py report
 
 # Schematics drawn from device tables
 draw:
