@@ -12,7 +12,8 @@ review of the changed trim path (two ladder strings, refresh switches
 driven from the inverted strobe), and rows 24 to 29 from the review of the
 resized comparator, the moved trim taps and the logic built from gate
 cells. Each of those reviews had only the requirements and the plan. Rows
-C1 to C12 come from the review of the first circuit.
+C1 to C12 come from the review of the first circuit, and C13 and C14 from the
+run of the blocks at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -83,8 +84,8 @@ C1 to C12 come from the review of the first circuit.
      - At ss, 1.08 V, 85 C a decision and a DAC move do not fit a 1.3 ns
        strobe spacing.
      - costs margin
-     - Track shortened to 2.5 ns and strobes 1.6 ns apart.
-     - ramp row at ss_cold, slow and hot crossing run
+     - Track shortened to 2.5 ns and strobes 1.6 ns apart. The crossings run at ss_hot gives a 0.97 ns decision and 272 ps of logic (pending).
+     - ramp row at ss_cold, crossings page (ss_hot)
    * - 9
      - The flash inputs were never reset, so a calibration that presents one
        state for many cycles charges them towards the threshold and the
@@ -239,7 +240,8 @@ C1 to C12 come from the review of the first circuit.
        leaves 0.087 LSB of settling error against 0.05.
      - risks the ramp at ss_cold
      - Open. Strobes 1.7 ns apart would close it and still end the code
-       before the register edge.
+       before the register edge. The sequencer measures 0.27 ns at ss_hot
+       and ss_cold (crossings page).
      - ramp at ss_cold (pending), comparator_decision (pending)
    * - 26
      - The plan lets the transistor benches take one decision a trim step,
@@ -332,3 +334,13 @@ C1 to C12 come from the review of the first circuit.
      - costs power
      - Fixed. The clocks were already gated at the first gate; the current came from the encoder's d3 select, whose two transmission gates both conducted while the decisions reset. vddd now draws 1.41 uA asleep at ff_hot.
      - pdcurrent bench prints iddd_ua
+   * - C13
+     - At ff transistors with wcs passives (1.32 V, 85 C) the fine sign's trim steps 5.25 mV between codes 17 and 18.
+     - blocks the trim step at a crossing
+     - Open. The larger cmim hold capacitors of the wcs corner steepen the trim slope (5.18 mV with cap_wcs alone, 4.81 mV with res_wcs alone).
+     - crossings page (trim_step_cap_corner pending)
+   * - C14
+     - The power-down deck's operating point failed at ss, wcs, 1.32 V, 0 C, as the converter decks' did at ss_cold.
+     - blocks the power-down and wake rows
+     - Fixed in the decks. Both supplies rise from zero over the first nanosecond, so the operating point is that of an unpowered circuit. The deck then gives 0.99 uA on vdda and 5.63 uA on vddd at that crossing.
+     - pdcurrent and converter benches; crossings run of pdcurrent at ss_cold_high
