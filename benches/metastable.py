@@ -10,8 +10,8 @@ from adc.metastable import PLATES, flip_bracket, midrail_plates, within_one  # n
 
 # c0 decides |V| against VDD/8, the boundary of codes 39 and 40
 COMPARATOR = 1
-BRACKET_LSB = (7.0, 9.0)
-LEVELS = 6
+BRACKET_LSB = (3.0, 13.0)
+LEVELS = 8
 ROUNDS = 5
 PERIODS = 4
 MID_CODE = 16
