@@ -11,11 +11,32 @@ CORNER ?= tt
 # mismatch samples of a bench run, 0 for the corner alone
 SAMPLES ?= 0
 
-.PHONY: all netlists header bench test signoff clean check draw
+.PHONY: all netlists header bench test signoff clean check draw layout
 
 all: netlists header
 
 netlists: $(NETLISTS)
+
+# DRAWN COMPARATOR ARRAY
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/cmp_array.mag build/lvs/cmp_array.spice
+
+build/layout/cmp_array.mag: layout/cmp_array.tcl
+	rm -rf $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@grep -q '^cmp_array ' build/layout.log || { tail -20 build/layout.log; exit 1; }
+	@test -s $@
+
+# The schematic for LVS leaves out the estimated wire loads, which the extraction replaces
+build/lvs/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' -o $(abspath $(dir $@)) $<
+	@test -s $@
+	@! grep -q cparasitic $@
+
+build/lvs/cmp_array.spice: build/lvs/cmp.spice spice/cmp_array.spice
+	cat $^ > $@
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem

@@ -137,11 +137,11 @@ T {180 fF hold keeps the gate still through the decision, which sets the trim sp
 C {sg13g2_pr/cap_cmim.sym} 1320 -1500 0 0 {name=CGR model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
 C {lab_pin.sym} 1320 -1530 0 0 {name=l87 lab=gr}
 C {lab_pin.sym} 1320 -1470 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1880 -1500 0 0 {name=CWN model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1880 -1500 0 0 {name=CWN model=cparasitic C=1f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1880 -1530 0 0 {name=l89 lab=on}
 C {lab_pin.sym} 1880 -1470 0 0 {name=l90 lab=vss}
 T {wire} 1920 -1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 -1700 0 0 {name=CWP model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 -1700 0 0 {name=CWP model=cparasitic C=1f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 200 -1730 0 0 {name=l91 lab=op}
 C {lab_pin.sym} 200 -1670 0 0 {name=l92 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1700 0 0 {name=MKP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

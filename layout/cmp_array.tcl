@@ -1,0 +1,379 @@
+# Eight comparators of cells/cmp.sch with their trim loads and hold capacitors, drawn from the kit's device generators.
+
+drc off
+crashbackups stop
+random seed 1
+units microns
+snap internal
+set output [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $output
+cd $output
+
+# FLOORPLAN (um)
+set width 13.5         ;# comparator column
+set pitch 14.5         ;# column pitch, so tracks and wells of neighbours keep apart
+set edge 0.3           ;# tracks and rails stop this far inside the column
+set track 0.5          ;# M3 track pitch
+set group_gap 0.8      ;# between the gate tracks of one row and the contact tracks of the next
+set row_gap 0.5
+
+# PAINT HELPERS
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# The M4 pad meets the area rule by itself, because Magic checks a pad in the array cell apart from
+# the spine that it lands on.
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+    rect m4 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Tap strip with its metal stack up to M3, which serves as the supply track of its channel
+proc rail {kind x1 x2 y} {
+    if {$kind eq "vss"} { set diffusion psd; set contact psc } else { set diffusion nsd; set contact nsc }
+    rect $diffusion $x1 $y $x2 [expr {$y + 0.5}]
+    rect $contact [expr {$x1 + 0.1}] [expr {$y + 0.17}] [expr {$x2 - 0.1}] [expr {$y + 0.33}]
+    foreach layer {m1 m2 m3} { rect $layer $x1 [expr {$y + 0.05}] $x2 [expr {$y + 0.45}] }
+    foreach layer {via1 via2} { rect $layer [expr {$x1 + 0.1}] [expr {$y + 0.15}] [expr {$x2 - 0.1}] [expr {$y + 0.35}] }
+    return [expr {$y + 0.25}]
+}
+
+# DEVICES
+# Each device is placed with its bounding box at (x, y) and its gate contact on top. Returns the label
+# positions of drain, gate and source.
+proc device {name type w l x y} {
+    # On devices narrower than 0.6 um the generator's gate via collides with the contact vias and its
+    # gate contact metal comes within 0.18 um of the dogbone contacts. These devices get their gate
+    # contact 0.1 um further out and their gate via 0.45 um higher on a strip of M1.
+    set narrow [expr {$w < 0.6}]
+    box values ${x}um ${y}um ${x}um ${y}um
+    set options [expr {$narrow ? {viagate 0 gate_to_polycont 0.32} : {}}]
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 {*}$options
+    select cell $name
+    set bbox [box values]
+    set terminals {}
+    foreach label {D G S} {
+        findlabel $name/$label
+        lappend terminals [lrange [box values] 0 1]
+    }
+    select clear
+    if {$narrow} {
+        lassign [lindex $terminals 1] gx gy
+        rect m1 [expr {$gx - 0.15}] [expr {$gy - 0.1}] [expr {$gx + 0.15}] [expr {$gy + 0.6}]
+        set gy [expr {$gy + 0.45}]
+        rect m2 [expr {$gx - 0.1}] [expr {$gy - 0.15}] [expr {$gx + 0.1}] [expr {$gy + 0.15}]
+        rect via1 [expr {$gx - 0.1}] [expr {$gy - 0.1}] [expr {$gx + 0.1}] [expr {$gy + 0.1}]
+        lset terminals 1 [list $gx $gy]
+        lset bbox 3 [expr {max([lindex $bbox 3], $gy + 0.15)}]
+        # contact metal of the dogbone ends is below the M1 area rule
+        foreach terminal [list [lindex $terminals 0] [lindex $terminals 2]] {
+            lassign $terminal cx cy
+            rect m1 [expr {$cx - 0.13}] [expr {$cy - 0.35}] [expr {$cx + 0.13}] [expr {$cy + 0.05}]
+        }
+    }
+    return [list $bbox {*}$terminals]
+}
+
+# COMPARATOR
+# Each row lists its devices left to right as name, type, w, l, drain, gate, source. The input and
+# reference pairs are one row of single fingers that share their diffusion, in the order IP RN IN RP RP IN RN
+# IP, so all four have their centroid in the middle. A dummy closes each end with its gate and both sides
+# on tail, so it carries no current and LVS drops it as a shorted device.
+set quad {
+    {DUML tail tail tail} {IP1 inp tail xn} {RN1 refn xn tail} {IN1 inn tail xp} {RP1 refp xp tail}
+    {RP2 refp tail xp} {IN2 inn xp tail} {RN2 refn tail xn} {IP2 inp xn tail} {DUMR tail tail tail}
+}
+set rows {
+    {{MT nmos 6 0.13 tail clk vss}}
+    {{MBPN nmos 0.5 0.13 dp on vss} {MLN nmos 10 0.3 on op xn} {MLP nmos 10 0.3 op on xp}
+     {MBNN nmos 0.5 0.13 dn op vss} {MWT nmos 6 0.13 gt clkb trim} {MWR nmos 6 0.13 gr clkb tref}
+     {MKN nmos 1 0.13 clkb clk vss}}
+    {{MSXN pmos 0.2 0.3 xn clk vdd} {MSN pmos 4 0.13 on clk vdd} {MUN pmos 4 0.2 on op vdd}
+     {MBPP pmos 1 0.13 dp on op} {MBNP pmos 1 0.13 dn op on} {MUP pmos 4 0.2 op on vdd}
+     {MSP pmos 4 0.13 op clk vdd} {MSXP pmos 0.2 0.3 xp clk vdd} {MKP pmos 0.3 0.13 clkb clk vdd}}
+    {{MCT pmos 6.4 0.5 op gt op} {MCR pmos 6.4 0.5 on gr on}}
+}
+
+# Channels: the gate tracks of the row below, then the contact tracks of the row above. Supply rails sit
+# at the bottom and top and between the NMOS and PMOS rows, where no stub crosses them.
+set channels {
+    {{} {tail xn xp}}
+    {{inp inn refp refn tail clk} {dp on xn op xp dn gt trim gr tref clkb vss}}
+    {{on op clkb clk} {on op xn xp clkb dp dn}}
+    {{op on clk} {op on}}
+    {{gt gr} {}}
+}
+set ports {inp inn refp refn trim tref clk dp dn vdd vss}
+
+# Every net that meets two tracks, or a port, gets an M4 spine across the column
+set spine_order {inp inn refp refn trim tref clk dp dn vdd vss xn xp on op gt gr clkb tail}
+set spine_x {}
+set index 0
+foreach net $spine_order {
+    dict set spine_x $net [expr {0.8 + 0.65 * $index}]
+    incr index
+}
+
+proc comparator {} {
+    global width edge track group_gap row_gap quad rows channels spine_x
+    cellname create cmp_column
+    edit
+    load cmp_column
+    set x1 $edge
+    set x2 [expr {$width - $edge}]
+    set tracks {}                  ;# net -> list of track y
+    set stubs {}                   ;# {x y_from net channel side}
+
+    set y [rail vss $x1 $x2 0.0]
+    dict lappend tracks vss $y
+    set y [expr {$y + 0.5}]
+
+    for {set row 0} {$row < 4} {incr row} {
+        # contact tracks of this row, below it
+        set channel [lindex $channels $row]
+        set y [expr {$y + ($row == 0 ? 0.2 : $group_gap)}]
+        foreach net [lindex $channel 1] {
+            dict set here $row.below.$net $y
+            dict lappend tracks $net $y
+            set y [expr {$y + $track}]
+        }
+        if {$row == 2} {
+            # rails between the NMOS and PMOS rows; nwell starts above the vss rail
+            set vss_rail [rail vss $x1 $x2 [expr {$y + 0.1}]]
+            dict lappend tracks vss $vss_rail
+            set nwell_bottom [expr {$y + 1.2}]
+            set vdd_rail [rail vdd $x1 $x2 [expr {$y + 1.7}]]
+            dict lappend tracks vdd $vdd_rail
+            set y [expr {$y + 2.7}]
+            foreach net [lindex $channel 1] {
+                dict set here $row.below.$net $y
+                dict lappend tracks $net $y
+                set y [expr {$y + $track}]
+            }
+        }
+        set base [expr {$y + $row_gap - 0.25}]
+
+        # devices of the row
+        set x [expr {$row == 0 ? 0.6 : 0.7}]
+        set top $base
+        set placed {}
+        if {$row == 0} {
+            set finger 0
+            foreach entry $quad {
+                lassign $entry name gate left right
+                lassign [device X$name nmos 3 0.25 [expr {$x + 0.63 * $finger}] $base] bbox drain gate_at source
+                lappend placed [list $drain $left] [list $source $right] [list $gate_at $gate gate]
+                set top [expr {max($top, [lindex $bbox 3])}]
+                incr finger
+            }
+            set x [expr {[lindex $bbox 2] + 0.6}]
+        }
+        foreach entry [lindex $rows $row] {
+            lassign $entry name type w l drain_net gate_net source_net
+            lassign [device X$name $type $w $l $x $base] bbox drain gate_at source
+            lappend placed [list $drain $drain_net] [list $source $source_net] [list $gate_at $gate_net gate]
+            set top [expr {max($top, [lindex $bbox 3])}]
+            set x [expr {[lindex $bbox 2] + ($type eq "pmos" ? -0.3 : 0.4)}]
+        }
+        if {$x > $x2} { error "row $row is [expr {$x - $x2}] um too wide" }
+
+        # gate tracks of this row, above it
+        set y [expr {$top + $row_gap}]
+        set channel [lindex $channels [expr {$row + 1}]]
+        foreach net [lindex $channel 0] {
+            dict set here $row.above.$net $y
+            dict lappend tracks $net $y
+            set y [expr {$y + $track}]
+        }
+
+        # stubs: contacts down to the channel below, gates up to the channel above
+        foreach terminal $placed {
+            lassign $terminal at net kind
+            lassign $at tx ty
+            if {$kind eq "gate"} {
+                set target [dict get $here $row.above.$net]
+                rect m2 [expr {$tx - 0.1}] $ty [expr {$tx + 0.1}] [expr {$target + 0.15}]
+            } elseif {$row == 0 && $net eq "vss"} {
+                set target 0.25
+                rect m2 [expr {$tx - 0.1}] $target [expr {$tx + 0.1}] $ty
+                continue
+            } elseif {$row == 2 && $net eq "vdd"} {
+                set target $vdd_rail
+                rect m2 [expr {$tx - 0.1}] $target [expr {$tx + 0.1}] $ty
+                continue
+            } else {
+                set target [dict get $here $row.below.$net]
+                rect m2 [expr {$tx - 0.1}] [expr {$target - 0.15}] [expr {$tx + 0.1}] $ty
+            }
+            via2 $tx $target
+        }
+    }
+    set y [expr {$y + 0.3}]
+    set vdd_top [rail vdd $x1 $x2 $y]
+    dict lappend tracks vdd $vdd_top
+    set height [expr {$y + 0.8}]
+    rect nwell 0 $nwell_bottom $width $height
+
+    # M3 tracks across the column
+    dict for {net ys} $tracks {
+        foreach ty $ys {
+            rect m3 $x1 [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]
+        }
+    }
+
+    # HOLD CAPACITORS
+    # Both bottom plates are one vss plate on M5. It is tied to the vss spine between the two capacitors,
+    # 0.9 um from each, because Via4 must keep 0.81 um from a MIM. Each top plate leaves on TopMetal1 to
+    # an M5 island above or below the plate, which drops onto its gate spine.
+    set cap_bottom 11.0
+    set plate_x1 0.4
+    set plate_x2 [expr {$width - 0.4}]
+    set gap_middle [expr {$cap_bottom + 0.6 + 11.0 + 1.0}]
+    set gr_box [cap XCGR [expr {$width / 2.0}] [expr {$cap_bottom + 0.6 + 5.5}]]
+    set gt_box [cap XCGT [expr {$width / 2.0}] [expr {$gap_middle + 1.0 + 5.5}]]
+    set plate_top [expr {$gap_middle + 1.0 + 11.0 + 0.6}]
+    rect m5 $plate_x1 $cap_bottom $plate_x2 $plate_top
+    set vss_x [dict get $spine_x vss]
+    rect via4 [expr {$vss_x - 0.1}] [expr {$gap_middle - 0.1}] [expr {$vss_x + 0.1}] [expr {$gap_middle + 0.1}]
+    rect m4 [expr {$vss_x - 0.1}] [expr {$gap_middle - 0.15}] [expr {$vss_x + 0.1}] [expr {$gap_middle + 0.15}]
+    set feet [dict create]
+    dict set feet gr [island [dict get $spine_x gr] [expr {$cap_bottom - 0.8}] -1 [expr {$cap_bottom + 0.6 + 1.0}]]
+    dict set feet gt [island [dict get $spine_x gt] [expr {$plate_top + 0.8}] 1 [expr {$plate_top - 0.6 - 1.0}]]
+
+    # M4 spines over the span of their tracks; ports run on to the bottom edge for the array
+    dict for {net x} $spine_x {
+        set ys [dict get $tracks $net]
+        foreach ty $ys { via3 $x $ty }
+        if {[dict exists $feet $net]} { lappend ys [dict get $feet $net] }
+        set ys [lsort -real $ys]
+        set low [lindex $ys 0]
+        if {$net in $::ports} { set low -12.0 }
+        rect m4 [expr {$x - 0.1}] [expr {$low - 0.15}] [expr {$x + 0.1}] [expr {[lindex $ys end] + 0.15}]
+    }
+    if {$plate_top + 4.0 > $height} { error "capacitors overrun the column" }
+    select top cell
+    set ::column_corner [lrange [box values] 0 1]
+    select clear
+    save cmp_column
+    return $height
+}
+
+# Capacitor centred at (x, y), with its top plate on TopMetal1
+proc cap {name x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::cap_cmim $name w 11 l 11 nx 1 ny 1 guard 0
+    select cell $name
+    set bbox [box values]
+    set dx [expr {$x - ([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
+    set dy [expr {$y - ([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]
+    move [expr {$dx < 0 ? "w" : "e"}] [expr {abs($dx)}]um
+    move [expr {$dy < 0 ? "s" : "n"}] [expr {abs($dy)}]um
+    select cell $name
+    set bbox [box values]
+    # Flattened, so that Magic sees the TopMetal1 tab as part of the plate it leaves
+    flatten -doinplace
+    select clear
+    box values {*}$bbox
+    erase labels
+    return $bbox
+}
+
+# M5 island at spine x whose TopVia1 is reached by a TopMetal1 tab from the plate edge (plate_y), and
+# whose Via4 lies on the far side, at y_via.
+proc island {x y_edge direction plate_y} {
+    set near $y_edge
+    set far [expr {$y_edge + $direction * 2.4}]
+    set low [expr {min($near, $far)}]
+    set high [expr {max($near, $far)}]
+    rect m5 [expr {$x - 0.82}] $low [expr {$x + 0.82}] $high
+    set cut [expr {$near + $direction * 0.82}]
+    rect via5 [expr {$x - 0.31}] [expr {$cut - 0.31}] [expr {$x + 0.31}] [expr {$cut + 0.31}]
+    set tab_end [expr {$cut + $direction * 0.82}]
+    rect m6 [expr {$x - 0.82}] [expr {min($plate_y, $tab_end)}] [expr {$x + 0.82}] [expr {max($plate_y, $tab_end)}]
+    set foot [expr {$far - $direction * 0.4}]
+    rect via4 [expr {$x - 0.1}] [expr {$foot - 0.1}] [expr {$x + 0.1}] [expr {$foot + 0.1}]
+    rect m4 [expr {$x - 0.1}] [expr {$foot - 0.15}] [expr {$x + 0.1}] [expr {$foot + 0.15}]
+    return $foot
+}
+
+# ARRAY
+# Comparator k: name, then the array nets of inp inn refp refn trim tref clk dp dn
+set members {
+    {xcs top_n top_p rt rt vtrim0 tref sk_cs dp0 dn0}
+    {xc0 cf_p cf_n rcl rch vtrim1 tref sk_cf dp1 dn1}
+    {xc1 cf_p cf_n rc rc vtrim2 tref sk_cf dp2 dn2}
+    {xc2 cf_p cf_n rch rcl vtrim3 tref sk_cf dp3 dn3}
+    {xfs cf_p cf_n rc rc vtrim4 tref sk_fs dp4 dn4}
+    {xf0 ff_p ff_n rfl rfh vtrim5 tref sk_ff dp5 dn5}
+    {xf1 ff_p ff_n rf rf vtrim6 tref sk_ff dp6 dn6}
+    {xf2 ff_p ff_n rfh rfl vtrim7 tref sk_ff dp7 dn7}
+}
+set order {top_p top_n cf_p cf_n ff_p ff_n rt rc rch rcl rf rfh rfl tref vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 vtrim5
+    vtrim6 vtrim7 sk_cs sk_cf sk_fs sk_ff dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vdd vss}
+set shared {vss vdd top_p top_n cf_p cf_n ff_p ff_n rt rc rch rcl rf rfh rfl tref sk_cs sk_cf sk_fs sk_ff}
+
+set height [comparator]
+cellname create cmp_array
+load cmp_array
+set length [expr {7 * $pitch + $width}]
+
+# shared nets on M3 tracks under the columns, supplies wider
+set y -11.5
+foreach net $shared {
+    set half [expr {$net in {vdd vss} ? 0.3 : 0.1}]
+    set y [expr {$y + $half}]
+    dict set bus $net $y
+    rect m3 0 [expr {$y - $half}] $length [expr {$y + $half}]
+    set y [expr {$y + $half + 0.3}]
+}
+
+set column 0
+foreach member $members {
+    set x0 [expr {$column * $pitch}]
+    # getcell places the bounding box, which starts below the column origin where the spines run on
+    lassign $column_corner corner_x corner_y
+    box values [expr {$x0 + $corner_x}]um ${corner_y}um [expr {$x0 + $corner_x}]um ${corner_y}um
+    getcell cmp_column
+    identify [lindex $member 0]
+    foreach port $ports net [concat [lrange $member 1 end] vdd vss] {
+        set x [expr {$x0 + [dict get $spine_x $port]}]
+        if {[dict exists $bus $net]} {
+            via3 $x [dict get $bus $net]
+        } else {
+            rect m4 [expr {$x - 0.1}] -12.15 [expr {$x + 0.1}] -11.35
+            box values [expr {$x - 0.1}]um -12.15um [expr {$x + 0.1}]um -11.85um
+            label $net s m4
+        }
+    }
+    incr column
+}
+foreach net $shared {
+    set y [dict get $bus $net]
+    box values 0um [expr {$y - 0.1}]um 0.2um [expr {$y + 0.1}]um
+    label $net w m3
+}
+
+# ports in the order of the cmp_array subcircuit
+set index 1
+foreach net $order {
+    select clear
+    findlabel $net
+    port make $index
+    incr index
+}
+select clear
+
+save cmp_array
+writeall force
+gds write cmp_array.gds
+puts "cmp_array [expr {$length}] x [expr {$height + 12.2}] um"
+quit -noprompt
