@@ -66,3 +66,12 @@ def figures(trips, resolution=0.0):
         found[f"offset_mv_{k}"] = float(offset)
         found[f"step_mv_{k}"] = float(step)
     return found
+
+
+def coverage_mv(trips, **shape):
+    """How far trim reaches either way at the worst comparator, from the trip points at the first and last code.
+
+    A comparator whose trim moves against the code gives a negative figure.
+    """
+    table = as_table(trips, **shape)
+    return float(min(table[:, -1].min(), -table[:, 0].max()))

@@ -50,14 +50,36 @@ proc rail {kind x1 x2 y} {
 # DEVICES
 # Each device is placed with its bounding box at (x, y) and its gate contact on top. Returns the label
 # positions of drain, gate and source.
-proc device {name type w l x y} {
+proc generate {name type w l x y} {
     # On devices narrower than 0.6 um the generator's gate via collides with the contact vias and its
     # gate contact metal comes within 0.18 um of the dogbone contacts. These devices get their gate
     # contact 0.1 um further out and their gate via 0.45 um higher on a strip of M1.
-    set narrow [expr {$w < 0.6}]
+    set options [expr {$w < 0.6 ? {viagate 0 gate_to_polycont 0.32} : {}}]
+    # Contact vias over part of a wide device only, to keep the drain and source strips apart on M2
+    if {$w >= 4} { lappend options viasrc 40 viadrn 40 }
     box values ${x}um ${y}um ${x}um ${y}um
-    set options [expr {$narrow ? {viagate 0 gate_to_polycont 0.32} : {}}]
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 {*}$options
+}
+
+# Width of a device's bounding box, from a copy that is placed aside and deleted
+proc footprint {type w l} {
+    global footprints
+    set key "$type $w $l"
+    if {![dict exists $footprints $key]} {
+        generate SCRATCH $type $w $l -200 -200
+        select cell SCRATCH
+        lassign [box values] x1 y1 x2 y2
+        delete
+        select clear
+        dict set footprints $key [expr {$x2 - $x1}]
+    }
+    return [dict get $footprints $key]
+}
+set footprints {}
+
+proc device {name type w l x y} {
+    set narrow [expr {$w < 0.6}]
+    generate $name $type $w $l $x $y
     select cell $name
     set bbox [box values]
     set terminals {}
@@ -84,38 +106,45 @@ proc device {name type w l x y} {
 }
 
 # COMPARATOR
-# Each row lists its devices left to right as name, type, w, l, drain, gate, source. The input and
-# reference pairs are one row of single fingers that share their diffusion, in the order IP RN IN RP RP IN RN
-# IP, so all four have their centroid in the middle. A dummy closes each end with its gate and both sides
-# on tail, so it carries no current and LVS drops it as a shorted device.
+# Each row lists its devices left to right as name, type, w, l, left contact, gate, right contact. The
+# input and reference pairs are one row of single fingers that share their diffusion, in the order IP RN IN
+# RP RP IN RN IP, so all four have their centroid in the middle. A dummy closes each end with its gate and
+# both sides on tail, so it carries no current and LVS drops it as a shorted device.
 set quad {
-    {DUML tail tail tail} {IP1 inp tail xn} {RN1 refn xn tail} {IN1 inn tail xp} {RP1 refp xp tail}
-    {RP2 refp tail xp} {IN2 inn xp tail} {RN2 refn tail xn} {IP2 inp xn tail} {DUMR tail tail tail}
+    {DUML tail tail tail} {IP1 tail inp xn} {RN1 xn refn tail} {IN1 tail inn xp} {RP1 xp refp tail}
+    {RP2 tail refp xp} {IN2 xp inn tail} {RN2 tail refn xn} {IP2 xn inp tail} {DUMR tail tail tail}
 }
+
+# The two halves of the latch, its precharge and its output stages are mirror images, contacts included,
+# and so is the order of the tracks and spines of their nets. A first cut with every drain on the left put
+# 8 fF between op and xn against 3.4 fF between on and xp, which moved every trip point by about +125 mV.
+# The tail, clkb inverter devices are split in two halves at the ends of their rows for the same reason.
 set rows {
-    {{MT nmos 6 0.13 tail clk vss}}
-    {{MBPN nmos 0.5 0.13 dp on vss} {MLN nmos 10 0.3 on op xn} {MLP nmos 10 0.3 op on xp}
-     {MBNN nmos 0.5 0.13 dn op vss} {MWT nmos 6 0.13 gt clkb trim} {MWR nmos 6 0.13 gr clkb tref}
-     {MKN nmos 1 0.13 clkb clk vss}}
-    {{MSXN pmos 0.2 0.3 xn clk vdd} {MSN pmos 4 0.13 on clk vdd} {MUN pmos 4 0.2 on op vdd}
-     {MBPP pmos 1 0.13 dp on op} {MBNP pmos 1 0.13 dn op on} {MUP pmos 4 0.2 op on vdd}
-     {MSP pmos 4 0.13 op clk vdd} {MSXP pmos 0.2 0.3 xp clk vdd} {MKP pmos 0.3 0.13 clkb clk vdd}}
+    {{MTL nmos 3 0.13 vss clk tail} QUAD {MTR nmos 3 0.13 tail clk vss}}
+    {{MKNL nmos 0.5 0.13 clkb clk vss} {MWT nmos 6 0.13 gt clkb trim} {MBPN nmos 0.5 0.13 vss on dp}
+     {MLN nmos 10 0.3 on op xn} {MLP nmos 10 0.3 xp on op} {MBNN nmos 0.5 0.13 dn op vss}
+     {MWR nmos 6 0.13 tref clkb gr} {MKNR nmos 0.5 0.13 vss clk clkb}}
+    {{MKPL pmos 0.15 0.13 clkb clk vdd} {MSXN pmos 0.2 0.3 xn clk vdd} {MSN pmos 4 0.13 vdd clk on}
+     {MUN pmos 4 0.2 on op vdd} {MBPP pmos 1 0.13 op on dp} {MBNP pmos 1 0.13 dn op on}
+     {MUP pmos 4 0.2 vdd on op} {MSP pmos 4 0.13 op clk vdd} {MSXP pmos 0.2 0.3 vdd clk xp}
+     {MKPR pmos 0.15 0.13 vdd clk clkb}}
     {{MCT pmos 6.4 0.5 op gt op} {MCR pmos 6.4 0.5 on gr on}}
 }
 
 # Channels: the gate tracks of the row below, then the contact tracks of the row above. Supply rails sit
 # at the bottom and top and between the NMOS and PMOS rows, where no stub crosses them.
 set channels {
-    {{} {tail xn xp}}
-    {{inp inn refp refn tail clk} {dp on xn op xp dn gt trim gr tref clkb vss}}
-    {{on op clkb clk} {on op xn xp clkb dp dn}}
-    {{op on clk} {op on}}
+    {{} {xn tail xp}}
+    {{inp refn tail clk refp inn} {clkb trim gt dp on xn vss xp op dn gr tref}}
+    {{clkb vss on clk op vss} {xn dp on clkb op dn xp}}
+    {{on clk op} {on op}}
     {{gt gr} {}}
 }
 set ports {inp inn refp refn trim tref clk dp dn vdd vss}
+set partner {op on on op xn xp xp xn dp dn dn dp gt gr gr gt trim tref tref trim inp inn inn inp refp refn refn refp}
 
-# Every net that meets two tracks, or a port, gets an M4 spine across the column
-set spine_order {inp inn refp refn trim tref clk dp dn vdd vss xn xp on op gt gr clkb tail}
+# Every net gets an M4 spine, mirrored about the middle of the column with the latch nets closest to it
+set spine_order {inp refn trim gt clk dp xn on vss tail vdd op xp dn clkb gr tref refp inn}
 set spine_x {}
 set index 0
 foreach net $spine_order {
@@ -124,14 +153,15 @@ foreach net $spine_order {
 }
 
 proc comparator {} {
-    global width edge track group_gap row_gap quad rows channels spine_x
+    global width edge track group_gap row_gap quad rows channels spine_x partner
     cellname create cmp_column
     edit
     load cmp_column
     set x1 $edge
     set x2 [expr {$width - $edge}]
     set tracks {}                  ;# net -> list of track y
-    set stubs {}                   ;# {x y_from net channel side}
+    set reach {}                   ;# "net y" -> x of the stubs on that track
+    set group_of {}                ;# "net y" -> channel group of that track
 
     set y [rail vss $x1 $x2 0.0]
     dict lappend tracks vss $y
@@ -144,6 +174,7 @@ proc comparator {} {
         foreach net [lindex $channel 1] {
             dict set here $row.below.$net $y
             dict lappend tracks $net $y
+            dict set group_of "$net $y" $row.below
             set y [expr {$y + $track}]
         }
         if {$row == 2} {
@@ -157,34 +188,47 @@ proc comparator {} {
             foreach net [lindex $channel 1] {
                 dict set here $row.below.$net $y
                 dict lappend tracks $net $y
+                dict set group_of "$net $y" $row.below
                 set y [expr {$y + $track}]
             }
         }
         set base [expr {$y + $row_gap - 0.25}]
 
-        # devices of the row
-        set x [expr {$row == 0 ? 0.6 : 0.7}]
+        # devices of the row, centred in the column
+        set entries [lindex $rows $row]
+        set span 0.0
+        foreach entry $entries {
+            if {$entry eq "QUAD"} {
+                set span [expr {$span + 0.63 * ([llength $quad] - 1) + [footprint nmos 3 0.25] + 0.4}]
+            } else {
+                lassign $entry name type w l
+                set span [expr {$span + [footprint $type $w $l] + ($type eq "pmos" ? -0.3 : 0.4)}]
+            }
+        }
+        set span [expr {$span - ([lindex $entries end 1] eq "pmos" ? -0.3 : 0.4)}]
+        set x [expr {($width - $span) / 2.0}]
         set top $base
         set placed {}
-        if {$row == 0} {
-            set finger 0
-            foreach entry $quad {
-                lassign $entry name gate left right
-                lassign [device X$name nmos 3 0.25 [expr {$x + 0.63 * $finger}] $base] bbox drain gate_at source
-                lappend placed [list $drain $left] [list $source $right] [list $gate_at $gate gate]
-                set top [expr {max($top, [lindex $bbox 3])}]
-                incr finger
+        foreach entry $entries {
+            if {$entry eq "QUAD"} {
+                set finger 0
+                foreach finger_entry $quad {
+                    lassign $finger_entry name left gate right
+                    lassign [device X$name nmos 3 0.25 [expr {$x + 0.63 * $finger}] $base] bbox drain gate_at source
+                    lappend placed [list $drain $left] [list $source $right] [list $gate_at $gate gate]
+                    set top [expr {max($top, [lindex $bbox 3])}]
+                    incr finger
+                }
+                set x [expr {[lindex $bbox 2] + 0.4}]
+                continue
             }
-            set x [expr {[lindex $bbox 2] + 0.6}]
-        }
-        foreach entry [lindex $rows $row] {
-            lassign $entry name type w l drain_net gate_net source_net
+            lassign $entry name type w l left gate_net right
             lassign [device X$name $type $w $l $x $base] bbox drain gate_at source
-            lappend placed [list $drain $drain_net] [list $source $source_net] [list $gate_at $gate_net gate]
+            lappend placed [list $drain $left] [list $source $right] [list $gate_at $gate_net gate]
             set top [expr {max($top, [lindex $bbox 3])}]
             set x [expr {[lindex $bbox 2] + ($type eq "pmos" ? -0.3 : 0.4)}]
         }
-        if {$x > $x2} { error "row $row is [expr {$x - $x2}] um too wide" }
+        if {$x - 0.4 > $x2 || ($width - $span) / 2.0 < $x1} { error "row $row is too wide" }
 
         # gate tracks of this row, above it
         set y [expr {$top + $row_gap}]
@@ -192,6 +236,7 @@ proc comparator {} {
         foreach net [lindex $channel 0] {
             dict set here $row.above.$net $y
             dict lappend tracks $net $y
+            dict set group_of "$net $y" $row.above
             set y [expr {$y + $track}]
         }
 
@@ -215,6 +260,7 @@ proc comparator {} {
                 rect m2 [expr {$tx - 0.1}] [expr {$target - 0.15}] [expr {$tx + 0.1}] $ty
             }
             via2 $tx $target
+            dict lappend reach "$net $target" $tx
         }
     }
     set y [expr {$y + 0.3}]
@@ -223,10 +269,26 @@ proc comparator {} {
     set height [expr {$y + 0.8}]
     rect nwell 0 $nwell_bottom $width $height
 
-    # M3 tracks across the column
+    # M3 tracks from the spine to the furthest stub, which keeps the load on the latch nodes down. The two
+    # nets of a pair take the same span in a channel, so that their loads stay equal. A track without stubs
+    # is a shield and runs across the column.
     dict for {net ys} $tracks {
         foreach ty $ys {
-            rect m3 $x1 [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]
+            if {[dict exists $reach "$net $ty"]} {
+                set xs [concat [dict get $reach "$net $ty"] [dict get $spine_x $net]]
+                if {[dict exists $partner $net] && [dict exists $tracks [dict get $partner $net]]} {
+                    set other [dict get $partner $net]
+                    foreach oy [dict get $tracks $other] {
+                        if {[dict exists $reach "$other $oy"] && [dict get $group_of "$other $oy"] eq [dict get $group_of "$net $ty"]} {
+                            lappend xs {*}[dict get $reach "$other $oy"] [dict get $spine_x $other]
+                        }
+                    }
+                }
+                rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$ty - 0.1}] \
+                    [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$ty + 0.1}]
+            } else {
+                rect m3 $x1 [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]
+            }
         }
     }
 

@@ -100,3 +100,50 @@ def test_text_in_table_raises():
     table[0, 0] = "failed"
     with pytest.raises(trim.TableError):
         trim.figures(table)
+
+
+# TRIM COVERAGE OF THE EXTRACTED ARRAY
+def span_table(low=-52.0, high=48.0):
+    """Trip points of eight comparators with the trim gate on the lowest and on the highest tap."""
+    offsets = np.array([0.0, 1.5, -2.0, 3.0, -1.0, 0.5, 2.5, -3.5])
+    return np.stack([offsets + low, offsets + high], axis=1)
+
+
+def test_coverage_takes_the_shorter_side_of_the_worst_comparators():
+    table = span_table()
+    assert trim.low_mv(table, codes=2) == pytest.approx(-49.0)
+    assert trim.high_mv(table, codes=2) == pytest.approx(44.5)
+    assert trim.coverage_mv(table, codes=2) == pytest.approx(44.5)
+    assert trim.coverage_mv(span_table(low=-41.0, high=60.0), codes=2) == pytest.approx(38.0)
+
+
+def test_coverage_is_not_halved_or_doubled():
+    assert trim.coverage_mv(span_table(low=-80.0, high=80.0) / 2, codes=2) == pytest.approx((80.0 - 3.5) / 2)
+
+
+def test_trim_that_moves_the_wrong_way_gives_negative_coverage():
+    table = -span_table()
+    assert trim.coverage_mv(table, codes=2) < -40.0
+
+
+@pytest.mark.parametrize("short, long", [(0, 7), (7, 0)])
+def test_coverage_picks_the_worst_comparator_in_either_order(short, long):
+    table = span_table(low=-60.0, high=60.0)
+    table[short, 1] = 41.0
+    table[long, 0] = -43.0
+    assert trim.coverage_mv(table, codes=2) == pytest.approx(41.0)
+    table[short, 1] = 70.0
+    assert trim.coverage_mv(table, codes=2) == pytest.approx(43.0)
+
+
+@pytest.mark.parametrize("table", [None, [], np.zeros((8, 1)), np.zeros((7, 2)), [[1.0, None]] * 8])
+def test_coverage_of_a_missing_or_short_table_raises(table):
+    with pytest.raises(trim.TableError):
+        trim.coverage_mv(table, codes=2)
+
+
+def test_coverage_with_a_lost_trip_point_raises():
+    table = span_table()
+    table[6, 1] = math.nan
+    with pytest.raises(trim.TableError):
+        trim.coverage_mv(table, codes=2)
