@@ -294,3 +294,57 @@ rules, which the converter's ports fix:
 - The search starts only after pd has been low for 50 ns, and starts again
   from the first state if pd rises before it ends. The codes are held
   through power-down afterwards.
+
+Comparator array layout
+-----------------------
+
+The eight comparators of ``cmp_array`` are drawn by one Magic script
+(``layout/cmp_array.tcl``, ``make layout``), which places the kit's device
+generators and wires them. Each comparator is a column of 15.5 um, and the
+columns sit at a pitch of 16.5 um above a channel of M3 tracks that carries
+the shared nets of the array. The tap selectors and ladders stay schematic.
+
+Each column has three device rows between four channels of M3 tracks:
+
+- The signal and reference pairs are one row of single 3 um fingers on a
+  shared diffusion in the order IP RN IN RP RP IN RN IP, so every pair has
+  its centroid in the middle. A dummy finger closes each end with its gate
+  and both sides on ``tail``. The tail device is split into two halves at
+  the ends of the row.
+- The NMOS row holds the latch pair, the output pull-downs, the refresh
+  switches of the hold capacitors and the clock inverter.
+- The PMOS row holds the precharge and latch devices, the output stages and
+  the two trim loads MCT and MCR, each beside the devices of its own output.
+
+The two halves of the latch are mirror images, contacts included, and the
+tracks and M4 spines of every pair of nets are placed in mirror order, so
+that ``op`` and ``on`` (and ``xn`` and ``xp``) carry equal wiring. Gates
+leave their rows upwards and contacts downwards, each on an M2 stub to its
+track, and every net joins its tracks on one M4 spine. Substrate and well
+taps run as strips at the bottom, between the NMOS and PMOS rows and at the
+top. The two 11 um hold capacitors sit on one M5 plate over the devices.
+
+Ports are labelled on M3 (shared nets) and M4 (the trim gate and the two
+decision rails of each comparator) in the order of the ``cmp_array``
+subcircuit. The schematic for LVS is netlisted from ``cells/cmp.sch`` with
+xschem's ``lvs_ignore``, which leaves out the two 1 fF estimated wire loads
+of each comparator. The simulation netlist keeps them.
+
+The configuration ``signoff/cmp_array.toml`` holds the array to zero DRC
+errors in KLayout and Magic, an LVS match and a capacitance-only
+extraction, and runs one row on the extracted array, its trim coverage
+(``benches/trimspan.py``). That bench feeds the array from the schematic
+trim ladder with both reference gates of every comparator on one tap and
+every trim gate on t0 and then on t31. The inputs and strobes come through
+50 ohm with 50 ps edges. It bisects each comparator's trip point to
+0.25 mV and prints the trip points, the worst low and high ends and their
+coverage, the smaller of the worst high end and the negated worst low end.
+
+Results of ``signoff sim signoff/cmp_array.toml trimspan`` (extracted, all
+eight comparators alike, worst comparator shown):
+
+========== =============== ============== ============== ====================
+corner     lowest (mV)     highest (mV)   coverage (mV)  schematic, tt (mV)
+========== =============== ============== ============== ====================
+tt         see below
+========== =============== ============== ============== ====================

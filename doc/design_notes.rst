@@ -386,3 +386,72 @@ at ss_cold jumped past the window. A pulse source with an edge at the read
 time now puts a time point there in every cycle, and the runs of the trim
 bench after the change, including the CI run of commit f2186e9, read
 every cycle.
+
+Generator errors on narrow devices
+----------------------------------
+
+The kit's Magic generator drew the 0.2, 0.3 and 0.5 um devices of the
+comparator with DRC errors of its own: the gate via came within 0.2 um of
+the contact vias, the gate contact metal within 0.11 um of the dogbone
+contacts, and the contact metal of the 0.2 um devices was below the M1
+area rule (Magic DRC of the first drawn column). Devices under 0.6 um now
+get the generator's gate contact 0.1 um further out (``gate_to_polycont``
+0.32), no generator gate via, and a gate via 0.45 um higher on an M1 strip
+drawn by the script, with M1 added below the dogbone contacts.
+
+TopMetal1 tab flagged against its own capacitor
+-----------------------------------------------
+
+Magic flagged MIM.e where the TopMetal1 tab that takes each hold
+capacitor's top plate to its via left the capacitor, because the
+capacitor was a subcell and Magic did not see the tab as part of the plate
+it checks against. The capacitors are now flattened into the column after
+the generator draws them, and both DRC decks pass.
+
+Column placed 12 um too high
+----------------------------
+
+The first LVS run found every comparator cut off from the array's ports.
+getcell places a cell by its bounding box, which starts 12.15 um below the
+column's origin where the port spines run down into the array channel, so
+every column sat 12.15 um too high and no spine reached its track. The
+script now places the box at the column's lower corner.
+
+End dummies not dropped by LVS
+------------------------------
+
+The end dummies of the input row first had their gates on vss and both
+sides on tail. LVS keeps such a device, because its gate differs from its
+other terminals, and the layout had eight NMOS devices more than the
+schematic. The dummy gates are now on tail too, so each dummy carries no
+current and LVS drops it.
+
+Offset from asymmetric wiring of the latch
+------------------------------------------
+
+The first extracted array tripped at +84 to +184 mV instead of -51 to
++47 mV (``signoff sim`` of trimspan at tt, extracted against schematic).
+Every device had its drain on the left, so the source strip of MLN (xn)
+ran 10 um beside the drain strip of MLP (op), and the tracks and spines of
+op and xn were neighbours. The extraction gave 8.0 fF from op to xn against
+3.4 fF from on to xp, and 49 fF on op against 45 fF on on. The two halves
+of the latch, their tracks and their spines are now mirror images, the
+tail and clock inverter devices are split in two halves at the row ends,
+and each track runs only from its spine to its furthest stub, with the two
+nets of a pair on equal spans. op and on then carry 31.2 and 31.1 fF, and
+the common offset fell to about +6 mV.
+
+Trim span of the extracted array
+--------------------------------
+
+With symmetric wiring the extracted array reaches only about -28 to
++41 mV at tt, against -51 to +47 mV for the schematic in the same bench.
+The trim loads act on a latch output that carries about 31 fF of wiring in
+the layout (8.7 fF of it to vdd, much of it over the n-well), while the
+schematic estimates 1 fF (CWN, CWP). The trim span shrinks by about the
+ratio of the added load to the device load on each output. Moving the trim
+loads into the PMOS row beside their outputs did not lower the load,
+because the 10 um latch pair sets the height that op and on must span.
+This stays open. It needs stronger trim loads with a wire-load estimate
+that matches the layout, or a denser latch layout, and then a new trim
+ladder spacing for the 5 mV step.

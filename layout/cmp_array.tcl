@@ -10,8 +10,8 @@ file mkdir $output
 cd $output
 
 # FLOORPLAN (um)
-set width 13.5         ;# comparator column
-set pitch 14.5         ;# column pitch, so tracks and wells of neighbours keep apart
+set width 15.5         ;# comparator column
+set pitch 16.5         ;# column pitch, so tracks and wells of neighbours keep apart
 set edge 0.3           ;# tracks and rails stop this far inside the column
 set track 0.5          ;# M3 track pitch
 set group_gap 0.8      ;# between the gate tracks of one row and the contact tracks of the next
@@ -125,10 +125,9 @@ set rows {
      {MLN nmos 10 0.3 on op xn} {MLP nmos 10 0.3 xp on op} {MBNN nmos 0.5 0.13 dn op vss}
      {MWR nmos 6 0.13 tref clkb gr} {MKNR nmos 0.5 0.13 vss clk clkb}}
     {{MKPL pmos 0.15 0.13 clkb clk vdd} {MSXN pmos 0.2 0.3 xn clk vdd} {MSN pmos 4 0.13 vdd clk on}
-     {MUN pmos 4 0.2 on op vdd} {MBPP pmos 1 0.13 op on dp} {MBNP pmos 1 0.13 dn op on}
-     {MUP pmos 4 0.2 vdd on op} {MSP pmos 4 0.13 op clk vdd} {MSXP pmos 0.2 0.3 vdd clk xp}
-     {MKPR pmos 0.15 0.13 vdd clk clkb}}
-    {{MCT pmos 6.4 0.5 op gt op} {MCR pmos 6.4 0.5 on gr on}}
+     {MCR pmos 6.4 0.5 on gr on} {MUN pmos 4 0.2 on op vdd} {MBPP pmos 1 0.13 op on dp}
+     {MBNP pmos 1 0.13 dn op on} {MUP pmos 4 0.2 vdd on op} {MCT pmos 6.4 0.5 op gt op}
+     {MSP pmos 4 0.13 op clk vdd} {MSXP pmos 0.2 0.3 vdd clk xp} {MKPR pmos 0.15 0.13 vdd clk clkb}}
 }
 
 # Channels: the gate tracks of the row below, then the contact tracks of the row above. Supply rails sit
@@ -137,8 +136,7 @@ set channels {
     {{} {xn tail xp}}
     {{inp refn tail clk refp inn} {clkb trim gt dp on xn vss xp op dn gr tref}}
     {{clkb vss on clk op vss} {xn dp on clkb op dn xp}}
-    {{on clk op} {on op}}
-    {{gt gr} {}}
+    {{gr on clk op gt} {}}
 }
 set ports {inp inn refp refn trim tref clk dp dn vdd vss}
 set partner {op on on op xn xp xp xn dp dn dn dp gt gr gr gt trim tref tref trim inp inn inn inp refp refn refn refp}
@@ -148,7 +146,7 @@ set spine_order {inp refn trim gt clk dp xn on vss tail vdd op xp dn clkb gr tre
 set spine_x {}
 set index 0
 foreach net $spine_order {
-    dict set spine_x $net [expr {0.8 + 0.65 * $index}]
+    dict set spine_x $net [expr {$width / 2.0 + 0.65 * ($index - ([llength $spine_order] - 1) / 2.0)}]
     incr index
 }
 
@@ -167,7 +165,7 @@ proc comparator {} {
     dict lappend tracks vss $y
     set y [expr {$y + 0.5}]
 
-    for {set row 0} {$row < 4} {incr row} {
+    for {set row 0} {$row < [llength $rows]} {incr row} {
         # contact tracks of this row, below it
         set channel [lindex $channels $row]
         set y [expr {$y + ($row == 0 ? 0.2 : $group_gap)}]
@@ -202,10 +200,10 @@ proc comparator {} {
                 set span [expr {$span + 0.63 * ([llength $quad] - 1) + [footprint nmos 3 0.25] + 0.4}]
             } else {
                 lassign $entry name type w l
-                set span [expr {$span + [footprint $type $w $l] + ($type eq "pmos" ? -0.3 : 0.4)}]
+                set span [expr {$span + [footprint $type $w $l] + ($type eq "pmos" ? -0.4 : 0.4)}]
             }
         }
-        set span [expr {$span - ([lindex $entries end 1] eq "pmos" ? -0.3 : 0.4)}]
+        set span [expr {$span - ([lindex $entries end 1] eq "pmos" ? -0.4 : 0.4)}]
         set x [expr {($width - $span) / 2.0}]
         set top $base
         set placed {}
@@ -226,9 +224,9 @@ proc comparator {} {
             lassign [device X$name $type $w $l $x $base] bbox drain gate_at source
             lappend placed [list $drain $left] [list $source $right] [list $gate_at $gate_net gate]
             set top [expr {max($top, [lindex $bbox 3])}]
-            set x [expr {[lindex $bbox 2] + ($type eq "pmos" ? -0.3 : 0.4)}]
+            set x [expr {[lindex $bbox 2] + ($type eq "pmos" ? -0.4 : 0.4)}]
         }
-        if {$x - 0.4 > $x2 || ($width - $span) / 2.0 < $x1} { error "row $row is too wide" }
+        if {$x - 0.4 > $x2 || ($width - $span) / 2.0 < $x1} { error "row $row is $span um wide" }
 
         # gate tracks of this row, above it
         set y [expr {$top + $row_gap}]
@@ -296,7 +294,7 @@ proc comparator {} {
     # Both bottom plates are one vss plate on M5. It is tied to the vss spine between the two capacitors,
     # 0.9 um from each, because Via4 must keep 0.81 um from a MIM. Each top plate leaves on TopMetal1 to
     # an M5 island above or below the plate, which drops onto its gate spine.
-    set cap_bottom 11.0
+    set cap_bottom 4.0
     set plate_x1 0.4
     set plate_x2 [expr {$width - 0.4}]
     set gap_middle [expr {$cap_bottom + 0.6 + 11.0 + 1.0}]
