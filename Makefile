@@ -11,7 +11,7 @@ CORNER ?= tt
 # mismatch samples of a bench run, 0 for the corner alone
 SAMPLES ?= 0
 
-.PHONY: all netlists header bench test signoff clean check draw layout
+.PHONY: all netlists header bench test signoff clean check draw layout plot
 
 all: netlists header
 
@@ -37,6 +37,11 @@ build/lvs/%.spice: cells/%.sch
 
 build/lvs/cmp_array.spice: build/lvs/cmp.spice spice/cmp_array.spice
 	cat $^ > $@
+
+# Picture of the drawn array for the design document
+PYTHON_EXE ?= python3
+plot: build/layout/cmp_array.mag
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/cmp_array.gds doc/cmp_array.png --width 1000
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem

@@ -340,11 +340,28 @@ every trim gate on t0 and then on t31. The inputs and strobes come through
 0.25 mV and prints the trip points, the worst low and high ends and their
 coverage, the smaller of the worst high end and the negated worst low end.
 
-Results of ``signoff sim signoff/cmp_array.toml trimspan`` (extracted, all
-eight comparators alike, worst comparator shown):
+The table gives the worst comparator of the extracted array at each corner
+from ``signoff run signoff/cmp_array.toml`` (126 s on this machine, with
+the three corners side by side), and the same bench on the schematic of the
+array at tt (``signoff sim ... --schematic``). The eight extracted
+comparators lie within 5 mV of each other.
 
-========== =============== ============== ============== ====================
-corner     lowest (mV)     highest (mV)   coverage (mV)  schematic, tt (mV)
-========== =============== ============== ============== ====================
-tt         see below
-========== =============== ============== ============== ====================
+========== ============ ============ ============= ========================
+corner     lowest (mV)  highest (mV) coverage (mV) source
+========== ============ ============ ============= ========================
+tt         -26.1        +42.3        26.1          extracted
+ss_cold    -23.9        +32.5        23.9          extracted
+ff_hot     -21.2        +50.5        21.2          extracted
+tt         -50.7        +47.2        47.2          schematic
+========== ============ ============ ============= ========================
+
+The extracted array misses the 40 mV coverage at every corner. The design
+notes give the cause (wiring load on the latch outputs). The array carries
+2.1 pF of extracted wiring capacitance in all and covers 8506 um2 (figures
+of the same run).
+
+.. figure:: cmp_array.png
+
+   The drawn array, eight columns over the channel of shared nets, drawn
+   from ``build/layout/cmp_array.gds`` by ``scripts/plot_layout.py``
+   (``make plot``).
