@@ -341,24 +341,26 @@ every trim gate on t0 and then on t31. The inputs and strobes come through
 coverage, the smaller of the worst high end and the negated worst low end.
 
 The table gives the worst comparator of the extracted array at each corner
-from ``signoff run signoff/cmp_array.toml`` (126 s on this machine, with
-the three corners side by side), and the same bench on the schematic of the
-array at tt (``signoff sim ... --schematic``). The eight extracted
+from ``signoff run signoff/cmp_array.toml`` on the present layout, and the
+same bench on the schematic of the array at tt (``signoff sim ...
+--schematic`` on the first layout, whose schematic is the same). The whole
+run took 221 s with the three corners side by side on a shared machine,
+and 126 s on a quieter machine for the layout before its last change. The eight extracted
 comparators lie within 5 mV of each other.
 
 ========== ============ ============ ============= ========================
 corner     lowest (mV)  highest (mV) coverage (mV) source
 ========== ============ ============ ============= ========================
-tt         -26.1        +42.3        26.1          extracted
+tt         -26.3        +42.3        26.3          extracted
 ss_cold    -23.9        +32.5        23.9          extracted
-ff_hot     -21.2        +50.5        21.2          extracted
+ff_hot     -21.4        +50.5        21.4          extracted
 tt         -50.7        +47.2        47.2          schematic
 ========== ============ ============ ============= ========================
 
 The extracted array misses the 40 mV coverage at every corner. The design
 notes give the cause (wiring load on the latch outputs). The array carries
-2.1 pF of extracted wiring capacitance in all and covers 8506 um2 (figures
-of the same run).
+2.07 pF of extracted wiring capacitance in all and covers 8506 um2
+(figures of the same run).
 
 .. figure:: cmp_array.png
 

@@ -438,20 +438,28 @@ op and xn were neighbours. The extraction gave 8.0 fF from op to xn against
 of the latch, their tracks and their spines are now mirror images, the
 tail and clock inverter devices are split in two halves at the row ends,
 and each track runs only from its spine to its furthest stub, with the two
-nets of a pair on equal spans. op and on then carry 31.2 and 31.1 fF, and
-the common offset fell to about +6 mV.
+nets of a pair on equal spans. op and on then carry 30.1 and 30.0 fF, and
+the common offset fell to about +8 mV.
 
 Trim span of the extracted array
 --------------------------------
 
 With symmetric wiring the extracted array reaches only about -28 to
 +41 mV at tt, against -51 to +47 mV for the schematic in the same bench.
-The trim loads act on a latch output that carries about 31 fF of wiring in
-the layout (8.7 fF of it to vdd, much of it over the n-well), while the
-schematic estimates 1 fF (CWN, CWP). The trim span shrinks by about the
-ratio of the added load to the device load on each output. Moving the trim
+The trim loads act on a latch output that carries about 30 fF of wiring in
+the layout, while the schematic estimates 1 fF (CWN, CWP). The largest
+parts are 8.1 fF to vdd, 5.1 fF to xp and 3.8 fF to dn on op, from the
+device strips of the PMOS row, the M4 spines and the M2 stubs. The trim span shrinks by about the
+ratio of the added load to the device load on each output. The same bench
+on the schematic of the array with 30 fF added on each of op and on (tt,
+``signoff sim --schematic`` on a netlist edited outside the project) gave
+-33.3 to +32.9 mV, the same 66 mV span as the extraction, so the load
+accounts for the span and the remaining +8 mV is the offset of the wiring
+that is left. Moving the trim
 loads into the PMOS row beside their outputs did not lower the load,
-because the 10 um latch pair sets the height that op and on must span.
+because the 10 um latch pair sets the height that op and on must span, and
+taking the contact vias of the wide devices on their lower quarter only
+saved about 1 fF.
 This stays open. It needs stronger trim loads with a wire-load estimate
 that matches the layout, or a denser latch layout, and then a new trim
 ladder spacing for the 5 mV step.

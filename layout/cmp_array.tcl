@@ -1,5 +1,3 @@
-# Eight comparators of cells/cmp.sch with their trim loads and hold capacitors, drawn from the kit's device generators.
-
 drc off
 crashbackups stop
 random seed 1
@@ -55,8 +53,9 @@ proc generate {name type w l x y} {
     # gate contact metal comes within 0.18 um of the dogbone contacts. These devices get their gate
     # contact 0.1 um further out and their gate via 0.45 um higher on a strip of M1.
     set options [expr {$w < 0.6 ? {viagate 0 gate_to_polycont 0.32} : {}}]
-    # Contact vias over part of a wide device only, to keep the drain and source strips apart on M2
-    if {$w >= 4} { lappend options viasrc 40 viadrn 40 }
+    # A wide device takes its contact vias on the lower quarter only, where its stubs leave, which keeps
+    # its drain and source strips apart on M2 and the stubs short
+    if {$w >= 4} { lappend options viasrc +25 viadrn +25 }
     box values ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 {*}$options
 }
@@ -100,6 +99,11 @@ proc device {name type w l x y} {
         foreach terminal [list [lindex $terminals 0] [lindex $terminals 2]] {
             lassign $terminal cx cy
             rect m1 [expr {$cx - 0.13}] [expr {$cy - 0.35}] [expr {$cx + 0.13}] [expr {$cy + 0.05}]
+        }
+    }
+    if {$w >= 4} {
+        foreach index {0 2} {
+            lset terminals $index 1 [expr {[lindex $terminals $index 1] - ($w - 0.14) / 2.0 + 0.3}]
         }
     }
     return [list $bbox {*}$terminals]
