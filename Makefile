@@ -24,6 +24,7 @@ layout: build/layout/cmp_array.mag build/lvs/cmp_array.spice
 
 build/layout/cmp_array.mag: layout/cmp_array.tcl
 	rm -rf $(dir $@)
+	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@grep -q '^cmp_array ' build/layout.log || { tail -20 build/layout.log; exit 1; }
 	@test -s $@
