@@ -46,8 +46,6 @@ proc rail {kind x1 x2 y} {
 }
 
 # DEVICES
-# Each device is placed with its bounding box at (x, y) and its gate contact on top. Returns the label
-# positions of drain, gate and source.
 proc generate {name type w l x y} {
     # On devices narrower than 0.6 um the generator's gate via collides with the contact vias and its
     # gate contact metal comes within 0.18 um of the dogbone contacts. These devices get their gate
@@ -76,6 +74,8 @@ proc footprint {type w l} {
 }
 set footprints {}
 
+# Each device is placed with its bounding box at (x, y) and its gate contact on top. Returns the bounding
+# box and the points where the stubs of the left contact, the gate and the right contact start.
 proc device {name type w l x y} {
     set narrow [expr {$w < 0.6}]
     generate $name $type $w $l $x $y
