@@ -444,22 +444,24 @@ the common offset fell to about +8 mV.
 Trim span of the extracted array
 --------------------------------
 
-With symmetric wiring the extracted array reaches only about -28 to
-+41 mV at tt, against -51 to +47 mV for the schematic in the same bench.
-The trim loads act on a latch output that carries about 30 fF of wiring in
-the layout, while the schematic estimates 1 fF (CWN, CWP). The largest
-parts are 8.1 fF to vdd, 5.1 fF to xp and 3.8 fF to dn on op, from the
-device strips of the PMOS row, the M4 spines and the M2 stubs. The trim span shrinks by about the
-ratio of the added load to the device load on each output. The same bench
-on the schematic of the array with 30 fF added on each of op and on (tt,
+With symmetric wiring the extracted array reaches only -26.3 to +42.3 mV
+at tt, against -50.7 to +47.2 mV for the schematic in the same bench. The
+trim loads act on a latch output that carries about 30 fF of wiring in the
+layout, while the schematic estimates 1 fF (CWN, CWP). The largest parts
+on op are 8.1 fF to vdd, 5.1 fF to xp and 3.8 fF to dn, from the device
+strips of the PMOS row, the M4 spines and the M2 stubs. The same bench on
+the schematic of the array with 30 fF added on each of op and on (tt,
 ``signoff sim --schematic`` on a netlist edited outside the project) gave
--33.3 to +32.9 mV, the same 66 mV span as the extraction, so the load
+-33.3 to +32.9 mV, a span of 66 mV against 69 mV extracted, so the load
 accounts for the span and the remaining +8 mV is the offset of the wiring
-that is left. Moving the trim
-loads into the PMOS row beside their outputs did not lower the load,
-because the 10 um latch pair sets the height that op and on must span, and
-taking the contact vias of the wide devices on their lower quarter only
-saved about 1 fF.
-This stays open. It needs stronger trim loads with a wire-load estimate
-that matches the layout, or a denser latch layout, and then a new trim
-ladder spacing for the 5 mV step.
+that is left. With 9.6 um trim loads and the same 30 fF the schematic
+reached -38.0 to +33.5 mV at ss_cold, so wider loads alone do not restore
+the span.
+
+Moving the trim loads into the PMOS row beside their outputs did not lower
+the load, because the 10 um latch pair sets the height that op and on must
+span, and taking the contact vias of the wide devices on their lower
+quarter only saved about 1 fF. This stays open. It needs a trim path
+designed against a wire-load estimate that matches the layout (stronger
+loads, tref and the trim taps placed again for the 5 mV step), or a denser
+latch layout.
