@@ -312,13 +312,17 @@ Each column has three device rows between four channels of M3 tracks:
   and both sides on ``tail``. The tail device is split into two halves at
   the ends of the row.
 - The NMOS row holds the latch pair, the output pull-downs, the refresh
-  switches of the hold capacitors and the clock inverter.
+  switches of the hold capacitors and the clock inverter. The latch pair
+  and the refresh switches are drawn as two parallel halves each (5 um and
+  3 um), which keeps the row 5 um high.
 - The PMOS row holds the precharge and latch devices, the output stages and
   the two trim loads MCT and MCR, each beside the devices of its own output.
 
 The two halves of the latch are mirror images, contacts included, and the
 tracks and M4 spines of every pair of nets are placed in mirror order, so
-that ``op`` and ``on`` (and ``xn`` and ``xp``) carry equal wiring. Gates
+that ``op`` and ``on`` (and ``xn`` and ``xp``) carry equal wiring. The
+spines of the latch nets keep 1 um from their neighbours, and the clocks
+and decision rails have their spines near the column edges. Gates
 leave their rows upwards and contacts downwards, each on an M2 stub to its
 track, and every net joins its tracks on one M4 spine. Substrate and well
 taps run as strips at the bottom, between the NMOS and PMOS rows and at the
@@ -341,26 +345,27 @@ every trim gate on t0 and then on t31. The inputs and strobes come through
 coverage, the smaller of the worst high end and the negated worst low end.
 
 The table gives the worst comparator of the extracted array at each corner
-from ``signoff run signoff/cmp_array.toml`` on the present layout, and the
-same bench on the schematic of the array at tt (``signoff sim ...
+from ``signoff run signoff/cmp_array.toml -j 2`` on the present layout, and
+the same bench on the schematic of the array at tt (``signoff sim ...
 --schematic`` on the first layout, whose schematic is the same). The whole
-run took 221 s with the three corners side by side on a shared machine,
-and 126 s on a quieter machine for the layout before its last change. The eight extracted
-comparators lie within 5 mV of each other.
+run took about 4.5 minutes on two cores of a shared machine. The eight
+extracted comparators lie within 5 mV of each other.
 
 ========== ============ ============ ============= ========================
 corner     lowest (mV)  highest (mV) coverage (mV) source
 ========== ============ ============ ============= ========================
-tt         -26.3        +42.3        26.3          extracted
-ss_cold    -23.9        +32.5        23.9          extracted
-ff_hot     -21.4        +50.5        21.4          extracted
+tt         -28.0        +39.8        28.0          extracted
+ss_cold    -28.0        +30.4        28.0          extracted
+ff_hot     -18.9        +48.5        18.9          extracted
 tt         -50.7        +47.2        47.2          schematic
 ========== ============ ============ ============= ========================
 
 The extracted array misses the 40 mV coverage at every corner. The design
-notes give the cause (wiring load on the latch outputs). The array carries
-2.07 pF of extracted wiring capacitance in all and covers 8506 um2
-(figures of the same run).
+notes give the cause (wiring load on the latch outputs) and the layouts
+tried against it. Each latch output carries about 23 fF of extracted
+wiring and each integration node about 20 fF. The array carries 1.91 pF
+of extracted wiring capacitance in all and covers 7432 um2 (figures of the
+same run).
 
 .. figure:: cmp_array.png
 

@@ -441,6 +441,27 @@ and each track runs only from its spine to its furthest stub, with the two
 nets of a pair on equal spans. op and on then carry 30.1 and 30.0 fF, and
 the common offset fell to about +8 mV.
 
+Unused copy of the PMOS contact tracks
+--------------------------------------
+
+The script laid the contact tracks of the PMOS row twice, once below the
+rails between the rows and once above them. The stubs reached only the
+upper set, so the lower seven tracks (xn, dp, on, clkb, op, dn, xp) ran
+across the whole column as if they were shields, 0.3 um apart. They put
+5.5 fF on op and 3.9 fF on xn (extraction of the first cut against the
+same layout without them). The rails now come first and the tracks are
+laid once above them.
+
+Clock spines beside the latch nets
+----------------------------------
+
+Moving the decision rails away from the latch nets first left the spine of
+clk beside xn and that of clkb beside xp. The strobe and its complement
+move in opposite directions while the input pair integrates, and every
+trip point moved to about +35 mV (trim span bench at tt, extracted). Both
+clocks now sit near the edges of the column with the decision rails, and
+the latch nets have supplies and the held trim gates beside them.
+
 Trim span of the extracted array
 --------------------------------
 
@@ -459,9 +480,52 @@ reached -38.0 to +33.5 mV at ss_cold, so wider loads alone do not restore
 the span.
 
 Moving the trim loads into the PMOS row beside their outputs did not lower
-the load, because the 10 um latch pair sets the height that op and on must
-span, and taking the contact vias of the wide devices on their lower
-quarter only saved about 1 fF. This stays open. It needs a trim path
-designed against a wire-load estimate that matches the layout (stronger
-loads, tref and the trim taps placed again for the 5 mV step), or a denser
-latch layout.
+the load, and taking the contact vias of the wide devices on their lower
+quarter only saved about 1 fF.
+
+We then tried a denser latch. Each attempt below was extracted through
+``signoff extract signoff/cmp_array.toml`` and run with ``signoff sim
+signoff/cmp_array.toml trimspan --corner tt --samples 0``. The wiring is
+the extracted capacitance of each net of the coarse sign comparator (the
+other seven columns are the same within 0.1 fF). Coverage is the worst
+comparator, given as lowest and highest trip point.
+
+======= ============================================ ==== ==== ==== ==== =================
+attempt layout change                                op   on   xn   xp   tt coverage (mV)
+======= ============================================ ==== ==== ==== ==== =================
+0       first cut                                    30.1 30.0 25.6 24.5 26.3 (-26.3/+42.3)
+1       unused copy of the PMOS contact tracks gone  24.6 24.5 21.7 20.0 24.9 (-24.9/+44.4)
+2       latch pair and refresh switches in halves    24.5 24.4 21.6 19.6 not run
+3       spines 1 um from the latch nets, dp and dn   22.7 23.2 20.9 19.2 0.1 (-0.1/+68.9)
+        at the edges, clk beside xn, track orders
+        balanced
+4       clk and clkb moved to the edges              22.8 23.2 20.6 19.3 25.7 (-25.7/+40.7)
+5       xn track 0.3 um further from the vss rail    22.8 23.2 20.3 19.3 28.0 (-28.0/+39.8)
+6       as 5, refresh switches whole again           23.1 23.5 20.5 19.4 26.7 (-26.7/+39.2)
+======= ============================================ ==== ==== ==== ==== =================
+
+Wiring is in fF. Attempt 6 also reached only 18.9 mV (-18.9/+49.3) at
+ff_hot, the same as attempt 5, so attempt 5 is kept. The whole ``signoff run
+signoff/cmp_array.toml -j 2`` on it passed DRC in KLayout and Magic, LVS
+and the planted fault, and gave these extracted trip points:
+
+========== ============ ============ =============
+corner     lowest (mV)  highest (mV) coverage (mV)
+========== ============ ============ =============
+tt         -28.0        +39.8        28.0
+ss_cold    -28.0        +30.4        28.0
+ff_hot     -18.9        +48.5        18.9
+========== ============ ============ =============
+
+The wiring on op and on fell by a quarter and on xn and xp by a fifth, but
+the span did not follow. It is 67.8 mV at tt against 68.6 mV for the first
+cut, 58.4 against 56.4 mV at ss_cold and 67.4 against 71.9 mV at ff_hot,
+where the worst coverage fell from 21.4 to 18.9 mV. The schematic of the
+array with 23 fF on each output gave a span of 71.3 mV at tt and with
+30 fF 66.2 mV, so the extracted array still acts like about 30 fF on a
+grounded output. What is left on op is mostly fixed by the devices: 4.6 fF
+to xp along the drain and source strips of MLP, 2.0 fF to on and 1.9 fF to
+the strobe. The +6 mV offset at tt grows to +15 mV at ff_hot, which costs
+the low side most. This stays open. The layout alone cannot reach 40 mV,
+because the span of the present trim loads falls short of 80 mV even in the
+schematic with the wiring that is left.

@@ -123,11 +123,14 @@ set quad {
 # and so is the order of the tracks and spines of their nets. A first cut with every drain on the left put
 # 8 fF between op and xn against 3.4 fF between on and xp, which moved every trip point by about +125 mV.
 # The tail, clkb inverter devices are split in two halves at the ends of their rows for the same reason.
+# The latch pair and the refresh switches are drawn as two halves in parallel, which keeps the NMOS row
+# 5 um high instead of 10 um and shortens the spines of the latch nets.
 set rows {
     {{MTL nmos 3 0.13 vss clk tail} QUAD {MTR nmos 3 0.13 tail clk vss}}
-    {{MKNL nmos 0.5 0.13 clkb clk vss} {MWT nmos 6 0.13 gt clkb trim} {MBPN nmos 0.5 0.13 vss on dp}
-     {MLN nmos 10 0.3 on op xn} {MLP nmos 10 0.3 xp on op} {MBNN nmos 0.5 0.13 dn op vss}
-     {MWR nmos 6 0.13 tref clkb gr} {MKNR nmos 0.5 0.13 vss clk clkb}}
+    {{MKNL nmos 0.5 0.13 clkb clk vss} {MWTA nmos 3 0.13 gt clkb trim} {MWTB nmos 3 0.13 trim clkb gt}
+     {MBPN nmos 0.5 0.13 vss on dp} {MLNB nmos 5 0.3 xn op on} {MLNA nmos 5 0.3 on op xn}
+     {MLPA nmos 5 0.3 xp on op} {MLPB nmos 5 0.3 op on xp} {MBNN nmos 0.5 0.13 dn op vss}
+     {MWRB nmos 3 0.13 gr clkb tref} {MWRA nmos 3 0.13 tref clkb gr} {MKNR nmos 0.5 0.13 vss clk clkb}}
     {{MKPL pmos 0.15 0.13 clkb clk vdd} {MSXN pmos 0.2 0.3 xn clk vdd} {MSN pmos 4 0.13 vdd clk on}
      {MCR pmos 6.4 0.5 on gr on} {MUN pmos 4 0.2 on op vdd} {MBPP pmos 1 0.13 op on dp}
      {MBNP pmos 1 0.13 dn op on} {MUP pmos 4 0.2 vdd on op} {MCT pmos 6.4 0.5 op gt op}
@@ -138,21 +141,29 @@ set rows {
 # at the bottom and top and between the NMOS and PMOS rows, where no stub crosses them.
 set channels {
     {{} {xn tail xp}}
-    {{inp refn tail clk refp inn} {clkb trim gt dp on xn vss xp op dn gr tref}}
-    {{clkb vss on clk op vss} {xn dp on clkb op dn xp}}
+    {{inp refn tail clk refp inn} {dp clkb trim gt on xn vss xp op gr tref dn}}
+    {{clkb vss on clk op vss} {dp xn on clkb op xp dn}}
     {{gr on clk op gt} {}}
 }
 set ports {inp inn refp refn trim tref clk dp dn vdd vss}
 set partner {op on on op xn xp xp xn dp dn dn dp gt gr gr gt trim tref tref trim inp inn inn inp refp refn refn refp}
 
-# Every net gets an M4 spine, mirrored about the middle of the column with the latch nets closest to it
-set spine_order {inp refn trim gt clk dp xn on vss tail vdd op xp dn clkb gr tref refp inn}
+# Every net gets an M4 spine, mirrored about the middle of the column. The latch nets keep 1 um from
+# their neighbours, and the clocks and decision rails sit near the edges, away from them. A first order
+# with clk beside xn and clkb beside xp moved every trip point by about +35 mV.
+set spine_order {inp refn clk dp trim gt xn on vss tail vdd op xp gr tref dn clkb refp inn}
+set latch {xn on op xp}
 set spine_x {}
-set index 0
+set position 0.0
+set previous {}
 foreach net $spine_order {
-    dict set spine_x $net [expr {$width / 2.0 + 0.65 * ($index - ([llength $spine_order] - 1) / 2.0)}]
-    incr index
+    if {$previous ne ""} {
+        set position [expr {$position + ($net in $latch || $previous in $latch ? 1.0 : 0.65)}]
+    }
+    dict set spine_x $net $position
+    set previous $net
 }
+dict for {net x} $spine_x { dict set spine_x $net [expr {$x + ($width - $position) / 2.0}] }
 
 proc comparator {} {
     global width edge track group_gap row_gap quad rows channels spine_x partner
@@ -172,13 +183,8 @@ proc comparator {} {
     for {set row 0} {$row < [llength $rows]} {incr row} {
         # contact tracks of this row, below it
         set channel [lindex $channels $row]
-        set y [expr {$y + ($row == 0 ? 0.2 : $group_gap)}]
-        foreach net [lindex $channel 1] {
-            dict set here $row.below.$net $y
-            dict lappend tracks $net $y
-            dict set group_of "$net $y" $row.below
-            set y [expr {$y + $track}]
-        }
+        # xn, the lowest track, keeps 0.5 um from the vss rail to match xp's load
+        set y [expr {$y + ($row == 0 ? 0.5 : $group_gap)}]
         if {$row == 2} {
             # rails between the NMOS and PMOS rows; nwell starts above the vss rail
             set vss_rail [rail vss $x1 $x2 [expr {$y + 0.1}]]
@@ -187,12 +193,12 @@ proc comparator {} {
             set vdd_rail [rail vdd $x1 $x2 [expr {$y + 1.7}]]
             dict lappend tracks vdd $vdd_rail
             set y [expr {$y + 2.7}]
-            foreach net [lindex $channel 1] {
-                dict set here $row.below.$net $y
-                dict lappend tracks $net $y
-                dict set group_of "$net $y" $row.below
-                set y [expr {$y + $track}]
-            }
+        }
+        foreach net [lindex $channel 1] {
+            dict set here $row.below.$net $y
+            dict lappend tracks $net $y
+            dict set group_of "$net $y" $row.below
+            set y [expr {$y + $track}]
         }
         set base [expr {$y + $row_gap - 0.25}]
 
