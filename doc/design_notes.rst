@@ -529,3 +529,25 @@ the strobe. The +6 mV offset at tt grows to +15 mV at ff_hot, which costs
 the low side most. This stays open. The layout alone cannot reach 40 mV,
 because the span of the present trim loads falls short of 80 mV even in the
 schematic with the wiring that is left.
+
+Schematic runs of the same bench with 30 fF on each output and changed
+trim loads (netlists edited outside the project, the ladder as it is)
+give these trip points of the worst comparator in mV:
+
+============================ ============= ============= =============
+trim loads MCT, MCR (L 0.5)  tt            ss_cold       ff_hot
+============================ ============= ============= =============
+6.4 um, as drawn             -33.3/+32.9   not run       not run
+12.8 um                      -33.1/+45.4   -39.4/+38.2   -16.3/+45.4
+19.2 um                      -32.9/+54.6   -45.4/+48.5   -12.4/+47.8
+19.2 um, tref +40 mV         not run       not run       -20.4/+39.4
+MCT 19.2 um, MCR 12.8 um     not run       -105.6/-9.9   -162.6/-115.7
+============================ ============= ============= =============
+
+Wider loads widen the span at tt and ss_cold but not at ff_hot, where it
+stays near 60 mV from 12.8 um on, and raising tref only moves it. With
+19.2 um loads and tref 40 mV higher, trim gates 0.1 V above the present
+taps reach +96.2 mV at ff_hot, while gates 0.1 V below them reach only
+-20.2 mV. The low side at ff_hot is therefore set by the load on on
+(gate on tref), which stays inverted through most of the fall. No load
+size alone reaches plus and minus 40 mV at every corner.
