@@ -542,6 +542,7 @@ trim loads MCT, MCR (L 0.5)  tt            ss_cold       ff_hot
 19.2 um                      -32.9/+54.6   -45.4/+48.5   -12.4/+47.8
 19.2 um, tref +40 mV         not run       not run       -20.4/+39.4
 MCT 19.2 um, MCR 12.8 um     not run       -105.6/-9.9   -162.6/-115.7
+19.2 um, tref, taps raised   -68.9/+73.3   -74.7/+56.9   -40.5/+77.3
 ============================ ============= ============= =============
 
 Wider loads widen the span at tt and ss_cold but not at ff_hot, where it
@@ -550,4 +551,8 @@ stays near 60 mV from 12.8 um on, and raising tref only moves it. With
 taps reach +96.2 mV at ff_hot, while gates 0.1 V below them reach only
 -20.2 mV. The low side at ff_hot is therefore set by the load on on
 (gate on tref), which stays inverted through most of the fall. No load
-size alone reaches plus and minus 40 mV at every corner.
+size alone reaches plus and minus 40 mV at every corner. With 19.2 um
+loads, tref 100 mV higher (about 0.41 VDD) and every trim tap 0.1 V higher
+(about 0.20 to 0.54 VDD) the schematic reaches 40.5 mV at ff_hot, with no
+room for the +15 mV offset that the extracted array shows there. The step
+sizes of that range were not checked.
