@@ -478,3 +478,173 @@ widening was not taken. Both stay open. The same deck puts the largest
 gate oxide of every folding switch at 1.37 V at ff_hot (2.37 V on M4 in the
 first circuit) and bootsw M8 at 1.39 V, because the sequencer's enable
 edges are slower than the front-end deck's.
+
+Generator errors on narrow devices
+----------------------------------
+
+The kit's Magic generator drew the 0.2, 0.3 and 0.5 um devices of the
+comparator with DRC errors of its own: the gate via came within 0.2 um of
+the contact vias, the gate contact metal within 0.11 um of the dogbone
+contacts, and the contact metal of the 0.2 um devices was below the M1
+area rule (Magic DRC of the first drawn column). Devices under 0.6 um now
+get the generator's gate contact 0.1 um further out (``gate_to_polycont``
+0.32), no generator gate via, and a gate via 0.45 um higher on an M1 strip
+drawn by the script, with M1 added below the dogbone contacts.
+
+TopMetal1 tab flagged against its own capacitor
+-----------------------------------------------
+
+Magic flagged MIM.e where the TopMetal1 tab that takes each hold
+capacitor's top plate to its via left the capacitor, because the
+capacitor was a subcell and Magic did not see the tab as part of the plate
+it checks against. The capacitors are now flattened into the column after
+the generator draws them, and both DRC decks pass.
+
+Column placed 12 um too high
+----------------------------
+
+The first LVS run found every comparator cut off from the array's ports.
+getcell places a cell by its bounding box, which starts 12.15 um below the
+column's origin where the port spines run down into the array channel, so
+every column sat 12.15 um too high and no spine reached its track. The
+script now places the box at the column's lower corner.
+
+End dummies not dropped by LVS
+------------------------------
+
+The end dummies of the input row first had their gates on vss and both
+sides on tail. LVS keeps such a device, because its gate differs from its
+other terminals, and the layout had eight NMOS devices more than the
+schematic. The dummy gates are now on tail too, so each dummy carries no
+current and LVS drops it.
+
+Offset from asymmetric wiring of the latch
+------------------------------------------
+
+The first extracted array tripped at +84 to +184 mV instead of -51 to
++47 mV (``signoff sim`` of trimspan at tt, extracted against schematic).
+Every device had its drain on the left, so the source strip of MLN (xn)
+ran 10 um beside the drain strip of MLP (op), and the tracks and spines of
+op and xn were neighbours. The extraction gave 8.0 fF from op to xn against
+3.4 fF from on to xp, and 49 fF on op against 45 fF on on. The two halves
+of the latch, their tracks and their spines are now mirror images, the
+tail and clock inverter devices are split in two halves at the row ends,
+and each track runs only from its spine to its furthest stub, with the two
+nets of a pair on equal spans. op and on then carry 30.1 and 30.0 fF, and
+the common offset fell to about +8 mV.
+
+Unused copy of the PMOS contact tracks
+--------------------------------------
+
+The script laid the contact tracks of the PMOS row twice, once below the
+rails between the rows and once above them. The stubs reached only the
+upper set, so the lower seven tracks (xn, dp, on, clkb, op, dn, xp) ran
+across the whole column as if they were shields, 0.3 um apart. They put
+5.5 fF on op and 3.9 fF on xn (extraction of the first cut against the
+same layout without them). The rails now come first and the tracks are
+laid once above them.
+
+Clock spines beside the latch nets
+----------------------------------
+
+Moving the decision rails away from the latch nets first left the spine of
+clk beside xn and that of clkb beside xp. The strobe and its complement
+move in opposite directions while the input pair integrates, and every
+trip point moved to about +35 mV (trim span bench at tt, extracted). Both
+clocks now sit near the edges of the column with the decision rails, and
+the latch nets have supplies and the held trim gates beside them.
+
+Trim span of the extracted array
+--------------------------------
+
+With symmetric wiring the extracted array reaches only -26.3 to +42.3 mV
+at tt, against -50.7 to +47.2 mV for the schematic in the same bench. The
+trim loads act on a latch output that carries about 30 fF of wiring in the
+layout, while the schematic estimates 1 fF (CWN, CWP). The largest parts
+on op are 8.1 fF to vdd, 5.1 fF to xp and 3.8 fF to dn, from the device
+strips of the PMOS row, the M4 spines and the M2 stubs. The same bench on
+the schematic of the array with 30 fF added on each of op and on (tt,
+``signoff sim --schematic`` on a netlist edited outside the project) gave
+-33.3 to +32.9 mV, a span of 66 mV against 69 mV extracted, so the load
+accounts for the span and the remaining +8 mV is the offset of the wiring
+that is left. With 9.6 um trim loads and the same 30 fF the schematic
+reached -38.0 to +33.5 mV at ss_cold, so wider loads alone do not restore
+the span.
+
+Moving the trim loads into the PMOS row beside their outputs did not lower
+the load, and taking the contact vias of the wide devices on their lower
+quarter only saved about 1 fF.
+
+We then tried a denser latch. Each attempt below was extracted through
+``signoff extract signoff/cmp_array.toml`` and run with ``signoff sim
+signoff/cmp_array.toml trimspan --corner tt --samples 0``. The wiring is
+the extracted capacitance of each net of the coarse sign comparator (the
+other seven columns are the same within 0.1 fF). Coverage is the worst
+comparator, given as lowest and highest trip point.
+
+======= ============================================ ==== ==== ==== ==== =================
+attempt layout change                                op   on   xn   xp   tt coverage (mV)
+======= ============================================ ==== ==== ==== ==== =================
+0       first cut                                    30.1 30.0 25.6 24.5 26.3 (-26.3/+42.3)
+1       unused copy of the PMOS contact tracks gone  24.6 24.5 21.7 20.0 24.9 (-24.9/+44.4)
+2       latch pair and refresh switches in halves    24.5 24.4 21.6 19.6 not run
+3       spines 1 um from the latch nets, dp and dn   22.7 23.2 20.9 19.2 0.1 (-0.1/+68.9)
+        at the edges, clk beside xn, track orders
+        balanced
+4       clk and clkb moved to the edges              22.8 23.2 20.6 19.3 25.7 (-25.7/+40.7)
+5       xn track 0.3 um further from the vss rail    22.8 23.2 20.3 19.3 28.0 (-28.0/+39.8)
+6       as 5, refresh switches whole again           23.1 23.5 20.5 19.4 26.7 (-26.7/+39.2)
+======= ============================================ ==== ==== ==== ==== =================
+
+Wiring is in fF. Attempt 6 also reached only 18.9 mV (-18.9/+49.3) at
+ff_hot, the same as attempt 5, so attempt 5 is kept. The whole ``signoff run
+signoff/cmp_array.toml -j 2`` on it passed DRC in KLayout and Magic, LVS
+and the planted fault, and gave these extracted trip points:
+
+========== ============ ============ =============
+corner     lowest (mV)  highest (mV) coverage (mV)
+========== ============ ============ =============
+tt         -28.0        +39.8        28.0
+ss_cold    -28.0        +30.4        28.0
+ff_hot     -18.9        +48.5        18.9
+========== ============ ============ =============
+
+The wiring on op and on fell by a quarter and on xn and xp by a fifth, but
+the span did not follow. It is 67.8 mV at tt against 68.6 mV for the first
+cut, 58.4 against 56.4 mV at ss_cold and 67.4 against 71.9 mV at ff_hot,
+where the worst coverage fell from 21.4 to 18.9 mV. The schematic of the
+array with 23 fF on each output gave a span of 71.3 mV at tt and with
+30 fF 66.2 mV, so the extracted array still acts like about 30 fF on a
+grounded output. What is left on op is mostly fixed by the devices: 4.6 fF
+to xp along the drain and source strips of MLP, 2.0 fF to on and 1.9 fF to
+the strobe. The +6 mV offset at tt grows to +15 mV at ff_hot, which costs
+the low side most. This stays open. The layout alone cannot reach 40 mV,
+because the span of the present trim loads falls short of 80 mV even in the
+schematic with the wiring that is left.
+
+Schematic runs of the same bench with 30 fF on each output and changed
+trim loads (netlists edited outside the project, the ladder as it is)
+give these trip points of the worst comparator in mV:
+
+============================ ============= ============= =============
+trim loads MCT, MCR (L 0.5)  tt            ss_cold       ff_hot
+============================ ============= ============= =============
+6.4 um, as drawn             -33.3/+32.9   not run       not run
+12.8 um                      -33.1/+45.4   -39.4/+38.2   -16.3/+45.4
+19.2 um                      -32.9/+54.6   -45.4/+48.5   -12.4/+47.8
+19.2 um, tref +40 mV         not run       not run       -20.4/+39.4
+MCT 19.2 um, MCR 12.8 um     not run       -105.6/-9.9   -162.6/-115.7
+19.2 um, tref, taps raised   -68.9/+73.3   -74.7/+56.9   -40.5/+77.3
+============================ ============= ============= =============
+
+Wider loads widen the span at tt and ss_cold but not at ff_hot, where it
+stays near 60 mV from 12.8 um on, and raising tref only moves it. With
+19.2 um loads and tref 40 mV higher, trim gates 0.1 V above the present
+taps reach +96.2 mV at ff_hot, while gates 0.1 V below them reach only
+-20.2 mV. The low side at ff_hot is therefore set by the load on on
+(gate on tref), which stays inverted through most of the fall. No load
+size alone reaches plus and minus 40 mV at every corner. With 19.2 um
+loads, tref 100 mV higher (about 0.41 VDD) and every trim tap 0.1 V higher
+(about 0.20 to 0.54 VDD) the schematic reaches 40.5 mV at ff_hot, with no
+room for the +15 mV offset that the extracted array shows there. The step
+sizes of that range were not checked.
