@@ -57,11 +57,11 @@ C {sg13g2_pr/cap_cpara.sym} 460 -500 0 0 {name=CWTOP model=cparasitic C=5f spice
 C {lab_pin.sym} 460 -530 0 0 {name=l5 lab=top}
 C {lab_pin.sym} 460 -470 0 0 {name=l6 lab=vss}
 T {wire} 500 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 -500 0 0 {name=RR0 w=1u l=13.648u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 -500 0 0 {name=RR0 w=1u l=14.752u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -530 0 0 {name=l7 lab=top}
 C {lab_pin.sym} 720 -470 0 0 {name=l8 lab=rch}
 T {reference taps, fractions of vdd like the full scale} 760 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 980 -500 0 0 {name=RR1 w=4u l=7.448u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 980 -500 0 0 {name=RR1 w=4u l=3.028u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 980 -530 0 0 {name=l9 lab=rch}
 C {lab_pin.sym} 980 -470 0 0 {name=l10 lab=rfh}
 C {sg13g2_pr/rppd.sym} 1240 -500 0 0 {name=RR2 w=10u l=3.940u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -76,10 +76,10 @@ C {lab_pin.sym} 1760 -470 0 0 {name=l16 lab=rc}
 C {sg13g2_pr/rppd.sym} 2020 -500 0 0 {name=RR5 w=4u l=7.553u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 -530 0 0 {name=l17 lab=rc}
 C {lab_pin.sym} 2020 -470 0 0 {name=l18 lab=rt}
-C {sg13g2_pr/rppd.sym} 200 -700 0 0 {name=RR6 w=4u l=7.167u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -700 0 0 {name=RR6 w=4u l=2.747u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -730 0 0 {name=l19 lab=rt}
 C {lab_pin.sym} 200 -670 0 0 {name=l20 lab=rcl}
-C {sg13g2_pr/rppd.sym} 460 -700 0 0 {name=RR7 w=1u l=37.254u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 460 -700 0 0 {name=RR7 w=1u l=38.359u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 -730 0 0 {name=l21 lab=rcl}
 C {lab_pin.sym} 460 -670 0 0 {name=l22 lab=tref}
 T {tref here, away from the trim taps, because the eight hold capacitors behind it would slow every code step on the trim string} 500 -660 0 0 0.2 0.2 {}

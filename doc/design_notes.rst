@@ -648,3 +648,35 @@ loads, tref 100 mV higher (about 0.41 VDD) and every trim tap 0.1 V higher
 (about 0.20 to 0.54 VDD) the schematic reaches 40.5 mV at ff_hot, with no
 room for the +15 mV offset that the extracted array shows there. The step
 sizes of that range were not checked.
+
+Coarse reference taps
+---------------------
+
+The searches at tt and ss_cold (schematic) trimmed c0 to codes 26 and 30
+and c2 to codes 7 and 3, ten to fourteen steps away from mid-code, so the
+built-in thresholds of c0 and c2 sat near 160 to 170 mV at their inputs
+against the 118 mV that calibration presents. A bisection of the DC input
+at mid trim codes (``make metastable``, tt) put the trip point of c0 at
+4.86 LSB against 8. With mismatch on top, c0 and c2 could run out of trim
+at ss_cold. rch and rcl now sit 0.0309 VDD from rc, 0.71 of the former
+difference, and the first bisection round of the same deck at tt then
+bracketed the trip point of c0 between 5.86 and 7.29 LSB. The threshold
+does not follow the reference difference in proportion, so the taps will
+be set again from the trim codes of the next runs at every corner.
+
+Fine sign late at ss_cold
+-------------------------
+
+A probe of calibration state 4 at ss_cold (schematic, mid trim codes)
+showed the fine sign deciding -11 mV with dn rising from 0.8 ns to 1.5 ns
+after its strobe, so the fine fold closed at the same time as the fine
+flash strobe and f0 was trimmed against a fine flash input still on its
+way. State 3 decides about 0.3 ns sooner and its fold closes just before
+the strobe. A ramp at ss_cold after the supply change (``signoff sim`` of
+the ramp bench, schematic) lost 17 codes with 2 reversals, in whole upper
+halves of fine segments, which matches a fine sign that decides or
+settles after its budget. Review row 25 already found the 1.6 ns strobe
+interval short at ss_cold. The decisions in the converter are slower than
+in the comparator deck because the top plates sit at about 0.82 V at
+ss_cold. Wider strobe spacing or a higher input common mode is the next
+step, and the ramp at ss_cold stays open.

@@ -8,8 +8,10 @@ REFERENCE_OHMS = 22800.0
 TRIM_OHMS = 8000.0
 
 # tap voltages as fractions of vdd
-REFERENCE = [("rch", 0.8413), ("rfh", 0.8193), ("rf", 0.8145), ("rfl", 0.8097), ("rc", 0.7978), ("rt", 0.7755),
-             ("rcl", 0.7543), ("tref", 0.3264)]  # tref near t15, which centres the trim between ss_cold and ff_hot
+# rch and rcl sit 0.0309 vdd from rc, where the comparator's threshold is about 1.4 times the
+# difference of its reference gates, so that c0 and c2 trim near mid-code
+REFERENCE = [("rch", 0.8287), ("rfh", 0.8193), ("rf", 0.8145), ("rfl", 0.8097), ("rc", 0.7978), ("rt", 0.7755),
+             ("rcl", 0.7669), ("tref", 0.3264)]  # tref near t15, which centres the trim between ss_cold and ff_hot
 TRIM = [0.1200, 0.1424, 0.1628, 0.1821, 0.2004, 0.2184, 0.2315, 0.2442, 0.2561, 0.2676, 0.2787, 0.2892, 0.2995,
         0.3089, 0.3182, 0.3268, 0.3353, 0.3453, 0.3552, 0.3645, 0.3736, 0.3823, 0.3907, 0.3989, 0.4068, 0.4146,
         0.4225, 0.4300, 0.4370, 0.4440, 0.4508, 0.4577]
