@@ -252,7 +252,10 @@ during the calibration zero and fall afterwards, the P unit to VSS and the
 N unit to vcal (VDD/8 from the fine reference ladder, which runs only in
 calibration). This raises every presented threshold by 1/8 LSB, about half
 a trim step at the comparators, so that a binary search that ends up to
-one step below its target leaves the trip point centred on it.
+one step below its target leaves the trip point centred on it. The fine
+reference ladder has 550 ohm segments, so that vcal takes the charge of the
+falling N unit and settles again before the coarse sign's strobe (260 uA at
+tt while calibration runs).
 
 Trim path
 ---------

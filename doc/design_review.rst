@@ -12,8 +12,9 @@ review of the changed trim path (two ladder strings, refresh switches
 driven from the inverted strobe), and rows 24 to 29 from the review of the
 resized comparator, the moved trim taps and the logic built from gate
 cells. Each of those reviews had only the requirements and the plan. Rows
-C1 to C12 come from the review of the first circuit, and C13 and C14 from the
-run of the blocks at the crossings.
+C1 to C12 come from the review of the first circuit, C13 and C14 from the
+run of the blocks at the crossings, and C15 and C16 from the extraction of
+the drawn comparator array.
 
 .. list-table::
    :header-rows: 1
@@ -344,3 +345,13 @@ run of the blocks at the crossings.
      - blocks the power-down and wake rows
      - Fixed in the decks. Both supplies rise from zero over the first nanosecond, so the operating point is that of an unpowered circuit. The deck then gives 0.99 uA on vdda and 5.63 uA on vddd at that crossing.
      - pdcurrent and converter benches; crossings run of pdcurrent at ss_cold_high
+   * - C15
+     - The drawn latch outputs carry about 23 fF of extracted wiring, which acts like 30 fF, against the 1 fF the schematic estimates, and the extracted array covers only 28.0, 28.0 and 18.9 mV at tt, ss_cold and ff_hot.
+     - blocks the extracted trim rows
+     - Open. Six layout attempts cut the wiring from 30 to 23 fF with little gain in span. Schematic what-ifs reach 40 mV at every corner only with 19.2 um trim loads, tref near 0.41 VDD and taps of 0.20 to 0.54 VDD, so the trim path is to be resized against the extracted load.
+     - trimspan_coverage in signoff/cmp_array.toml (pending)
+   * - C16
+     - Asymmetric latch wiring in the first drawn column (op to xn 8.0 fF against on to xp 3.4 fF) moved every trip point by about +125 mV.
+     - blocks the trim rows
+     - Fixed with mirror-image devices, tracks and spines. About +6 mV at tt and +15 mV at ff_hot of wiring offset is left.
+     - trimspan_coverage in signoff/cmp_array.toml
