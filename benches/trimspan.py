@@ -2,13 +2,13 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 from adc import trim  # noqa: E402
+from trim import BenchError, Spice, blend  # noqa: E402  (benches/trim.py)
 
 NAMES = ("cs", "c0", "c1", "c2", "fs", "f0", "f1", "f2")
 GROUPS = {"top": ("cs",), "cf": ("c0", "c1", "c2", "fs"), "ff": ("f0", "f1", "f2")}
@@ -36,10 +36,6 @@ SPAN = 0.2
 RESOLUTION = 0.25e-3
 NUDGE = 0.02e-3
 CYCLES_MAX = 80
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # SEARCH OF ONE INPUT GROUP
@@ -96,56 +92,7 @@ class Group:
         return {name: (self.low[name] + self.high[name]) / 2 for name in self.names}
 
 
-# NGSPICE IN PIPE MODE
-class Spice:
-    ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
-                       r"Timestep too small|no such command|Unable to open", re.M)
-
-    def __init__(self, folder, log):
-        environment = dict(os.environ, PDK="ihp-sg13g2")
-        self.log = open(log, "w")
-        self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, env=environment, text=True, bufsize=1,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.count = 0
-
-    def __call__(self, command):
-        self.count += 1
-        mark = f"@@{self.count}@@"
-        self.process.stdin.write(f"{command}\necho {mark}\n")
-        self.process.stdin.flush()
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.write("".join(lines))
-                raise BenchError(f"ngspice stopped during: {command}")
-            if line.strip().endswith(mark):
-                break
-            lines.append(line)
-        text = "".join(lines)
-        self.log.write(text)
-        if self.ERROR.search(text):
-            raise BenchError(f"ngspice failed during {command}: {self.ERROR.search(text)[0].strip()}")
-        return text
-
-    def close(self):
-        try:
-            self.process.stdin.write("quit\nquit\n")
-            self.process.stdin.close()
-            self.process.wait(timeout=30)
-        except (BrokenPipeError, subprocess.TimeoutExpired):
-            self.process.kill()
-            self.process.wait()
-        self.log.close()
-
-
 # DECK
-def blend(name, net, first):
-    """A source that moves from a to b, or back, in one 50 ps edge at each change time."""
-    return [f"V{name}_a {name}_a 0 dc {first}", f"V{name}_b {name}_b 0 dc {first}",
-            f"B{name} {net} 0 V = v({name}_a)*(1-v(phase)) + v({name}_b)*v(phase)"]
-
-
 def deck(tap, vdd, header, netlist):
     taps = " ".join(f"t{i}" for i in range(32))
     lines = [f"* trim span of the extracted array, trim gates on {tap}", f".include {header}",
