@@ -48,7 +48,7 @@ SNDR is met at tt, and the trim range and steps are met at every corner without 
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Python 3 with numpy, and `signoff`, the project's sign-off tool, which runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, xschem, Magic (which draws the comparator array), Python 3 with numpy, and `signoff`, the project's sign-off tool, which runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
 
 On a fresh machine, the converter's main bench (the trim search, then 128 coherent conversions of a 63/128 fs sine at the typical corner):
 
@@ -60,7 +60,17 @@ and the tests, which CI runs first:
 
     python3 -m pip install numpy pytest && make test
 
-`bash .ci/run` builds the netlists, runs the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`bash .ci/run` builds the netlists and the drawn array, runs the tests and then `signoff run` on every configuration in `signoff/` (the converter in `signoff/adc.toml`, the drawn comparator array in `signoff/cmp_array.toml`), and prints `signoff/pending`.
+
+Other targets, outside CI:
+
+| target | what it does |
+| --- | --- |
+| `make layout` | draws the comparator array with `layout/cmp_array.tcl` in Magic (build/layout) and writes its LVS netlist |
+| `make plot` | draws `doc/cmp_array.png` from the array's GDS |
+| `make check DECK=frontend CORNER=ff_hot` | one block check deck at one corner (front end, comparator decision, logic, calibration zero, wake) |
+| `make metastable CORNER=tt` | a converter held at the trip point of c0 by bisection of its DC input, with the codes half an LSB either side and any DAC group left at mid-rail |
+| `make crossings` | each block's shortest bench at the five crossings of supply, temperature and passives, two ngspice processes at a time, about 70 minutes; writes `doc/crossings.rst` and fails on any miss |
 
 The CI run took about 80 minutes of wall time on eight cores (sign-off 4669 s), which misses both the 30-minute aim of the specification and the project's 60-minute aim. Each converter bench simulates about 1260 MOS devices, first for a trim search of 50 calibration periods in one transient and then for its record in eight parallel segments, at 17 to 21 CPU seconds a period. Four of them (one sndr and three ramps) run beside three wake runs, eleven trim runs, the trim-path bench and the planted crossed-tap fault on it, so the record segments load the eight cores about four times over. The kickback bench has no row yet, so sign-off does not run it.
 
@@ -72,7 +82,9 @@ The project uses the IHP SG13G2 kit installed under `$PDK_ROOT` (`/opt/pdk/ihp-s
 | --- | --- |
 | cells | xschem leaf cells: cmp, tapsel5, trim_ladder, fine_ladder, bootsw, foldsw, dac_driver, cdac, and the gate cells of the logic (inverters, NAND, NOR, AOI, OAI, tristate inverter, transmission gate, tie cell) |
 | spice | the levels above them: seq, enc, cmp_array, dac, adc_core |
-| benches | converter benches (sndr, ramp, wake), the trim, trim-path and kickback benches, the power-down deck and the block check decks |
-| adc | measurement code: SNDR, code density, trim figures |
+| benches | converter benches (sndr, ramp, wake), the trim, trim-path and kickback benches, the trim span bench of the extracted array, the power-down deck, the metastability deck and the block check decks |
+| adc | measurement code: SNDR, code density, trim figures, metastability checks |
+| layout | the Magic Tcl script of the comparator array |
+| scripts | corner headers for decks run outside signoff, the crossings runner, the layout picture, and scripts/draw, which still writes dac_driver, cdac, fine_ladder, tapsel5 and trim_ladder from device tables |
 | tests | pytest cases of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
 | signoff | the configuration, the copy of the locked limits, and the pending list |
