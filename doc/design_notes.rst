@@ -660,9 +660,12 @@ at mid trim codes (``make metastable``, tt) put the trip point of c0 at
 4.86 LSB against 8. With mismatch on top, c0 and c2 could run out of trim
 at ss_cold. rch and rcl now sit 0.0309 VDD from rc, 0.71 of the former
 difference, and the first bisection round of the same deck at tt then
-bracketed the trip point of c0 between 5.86 and 7.29 LSB. The threshold
-does not follow the reference difference in proportion, so the taps will
-be set again from the trim codes of the next runs at every corner.
+bracketed the trip point of c0 between 5.86 and 7.29 LSB. The searches
+of the CI run of commit 5231535 (schematic) then trimmed c0 and c2 to codes
+16 and 17 at tt, 18 and 14 at ss_cold and 16 and 19 at ff_hot, all within
+three steps of mid-code. f2 still trims to code 12 at every corner while
+f0 stays at 16, which the fine reference taps and the late fine sign of
+the next note do not yet explain.
 
 Fine sign late at ss_cold
 -------------------------
@@ -680,3 +683,24 @@ interval short at ss_cold. The decisions in the converter are slower than
 in the comparator deck because the top plates sit at about 0.82 V at
 ss_cold. Wider strobe spacing or a higher input common mode is the next
 step, and the ramp at ss_cold stays open.
+
+Decision at a trip point
+------------------------
+
+``make metastable`` holds the converter's DC input at the trip point of
+c0, found by five rounds of eight parallel runs that bisect the input, and
+converts it for two periods after one of warm-up, at mid trim codes. It
+then converts half an LSB either side and checks that the code at the trip
+point lies within 1 LSB of those codes and that no bottom plate of any DAC
+group sits between 20% and 80% of VDD at 9.8 ns into the period.
+
+At tt (schematic, the circuit before the coarse reference taps moved,
+with the first two bisection rounds still on the folding switch without
+its pass node) the input was held within 11 uV of the trip point at
+4.86 LSB. Both periods
+gave codes within 1 LSB of their neighbours (38 and 37, between 37 and
+40), the rails of c0 read 0 and 1.2 V, and no DAC group was at mid-rail.
+At ss_cold the bisection reached a bracket of 80 uV at 6.87 LSB (after
+the tap change) before it was stopped to give the cores to a CI run, so
+the decision at ss_cold is not recorded yet.
+
