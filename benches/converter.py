@@ -22,11 +22,12 @@ TRACK = 2.5e-9
 STROBES = {"clk_cs": 3.3e-9, "clk_cf": 4.9e-9, "clk_fs": 6.5e-9, "clk_ff": 8.1e-9}
 STROBE_FALL = 10.5e-9
 STEP = 40e-12
-SUPPLY_RISE = 1e-9
 
 # reltol of 1e-3 halves the Newton iterations against 1e-4 and moved no
 # top-plate voltage at a strobe by more than 0.07 mV in a comparison run.
-TRAN_OPTIONS = ".option reltol=1e-3"
+# rshunt gives every node 1e12 ohm to ground, which let the operating point of
+# a calibration deck converge at ss_cold where it had failed.
+TRAN_OPTIONS = ".option reltol=1e-3 rshunt=1e12"
 
 # COMPARATORS
 COMPARATORS = ["cs", "c0", "c1", "c2", "fs", "f0", "f1", "f2"]
@@ -205,11 +206,7 @@ def deck(corner, input_lines, periods, mode_lines, pd_lines=None, extra=None, me
              f".include {corner.header}",
              f".include {corner.netlist}"]
     lines += [f".include {os.path.join(ROOT, level)}" for level in LEVELS]
-    # Supplies rise from zero in the first nanosecond, so the operating point is
-    # that of an unpowered circuit. A powered operating point failed to converge
-    # at ss_cold on some input levels and trim codes.
-    lines += [f"vdda vdda 0 pwl(0 0 {SUPPLY_RISE:.1e} {{vdd}})", f"vddd vddd 0 pwl(0 0 {SUPPLY_RISE:.1e} {{vddd}})",
-              "vssa vssa 0 0"]
+    lines += ["vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "vssa vssa 0 0"]
 
     lines += pulse("clk_s", 0.0, TRACK, corner.vddd)
     for name, rise in STROBES.items():

@@ -6,10 +6,8 @@ analog supply current in power-down
 .include $ROOT/spice/adc_core.spice
 
 * SUPPLIES
-* Both rise from zero in the first nanosecond, so the operating point is that of
-* an unpowered circuit. A powered one failed at ss with 1.32 V and 0 C.
-vdda vdda 0 pwl(0 0 1n {vdd})
-vddd vddd 0 pwl(0 0 1n {vddd})
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 vssa vssa 0 0
 
 * BENCH CLOCKS, RUNNING THROUGH POWER-DOWN

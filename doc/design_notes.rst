@@ -393,10 +393,23 @@ ss_cold with the new ladder failed the same way, with every node voltage
 not a number after gmin stepping, source stepping and the transient
 operating point. Four variants of that deck converged (rshunt of 1e12 ohm,
 gmin of 1e-10 S, uic, and supplies that rise from zero) and gave the same
-top-plate voltages within 0.02 mV at the first coarse strobe. The
-converter benches now raise both supplies from zero over the first
-nanosecond, so the operating point is that of an unpowered circuit. The
-ramp at ss_cold after the change is recorded in the README.
+top-plate voltages within 0.02 mV at the first coarse strobe.
+
+Supplies raised from zero
+-------------------------
+
+The CI run of commit 5231535 raised both supplies of every converter deck
+from zero over the first nanosecond, so that the operating point was that
+of an unpowered circuit. Every operating point converged, and wake met at
+every corner, but SNDR at tt fell to 31.8 dB. The first conversions of
+each record segment were off by up to 1.4 LSB and the error decayed over
+about four conversions, because tref, the reference taps and the hold
+capacitors of the trim gates charge from zero through kilohms and the
+segments have one warm-up period. The converter decks now start from a
+powered operating point again, with rshunt of 1e12 ohm on every node,
+which converged on a two-period calibration deck at tt and at ss_cold. The
+power-down deck is back to its powered operating point too, so its
+failure at ss with 1.32 V and 0 C is open again.
 
 Trim bench read window at ss_cold
 ---------------------------------

@@ -343,8 +343,8 @@ the drawn comparator array.
    * - C14
      - The power-down deck's operating point failed at ss, wcs, 1.32 V, 0 C, as the converter decks' did at ss_cold.
      - blocks the power-down and wake rows
-     - Fixed in the decks. Both supplies rise from zero over the first nanosecond, so the operating point is that of an unpowered circuit. The deck then gives 0.99 uA on vdda and 5.63 uA on vddd at that crossing.
-     - pdcurrent and converter benches; crossings run of pdcurrent at ss_cold_high
+     - Open. Supplies raised from zero let that deck run (0.99 uA on vdda, 5.63 uA on vddd) and the converter decks converge at ss_cold, but left the first conversions of every converter segment unsettled (SNDR 31.8 dB at tt), so the decks start from a powered operating point again. The converter decks carry rshunt of 1e12 ohm, which converged on a calibration deck at ss_cold.
+     - crossings run of pdcurrent at ss_cold_high (adc_core_op_ss_high pending), converter rows at ss_cold
    * - C15
      - The drawn latch outputs carry about 23 fF of extracted wiring, which acts like 30 fF, against the 1 fF the schematic estimates, and the extracted array covers only 28.0, 28.0 and 18.9 mV at tt, ss_cold and ff_hot.
      - blocks the extracted trim rows
