@@ -23,28 +23,25 @@ The design, its nets, clocks, DAC groups and calibration states are in [doc/desi
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet). They come from the sign-off run of `.ci/run` on a clean clone of commit f2186e9 (the CI run), whose circuits, benches and measurement code are the ones committed here. Only the documents and the pending list changed after it.
+The converter figures are from the schematic, in the sign-off run of `.ci/run` on a clean clone of commit 5231535 (the CI run). That run raised the supplies of every converter deck from zero, which let every operating point converge but left the first conversions of each record segment unsettled, so SNDR fell. The converter decks have since gone back to a powered operating point with rshunt on every node, and that change has not been through a whole run. The CI run had not finished its trim samples, trim-path, power-down and kickback benches when these figures were taken, so those rows quote the CI run of f2186e9, whose comparator, trim path and decks they share. The drawn array's figures are from `signoff run signoff/cmp_array.toml` on a clone of the same commit (extracted).
 
 | figure | specification | result | corner | run |
 | --- | --- | --- | --- | --- |
-| SNDR, 128 coherent conversions of a 63/128 fs sine | 35 dB or more | 36.4 dB | tt | CI run |
+| SNDR, 128 coherent conversions of a 63/128 fs sine | 35 dB or more | 31.8 dB, unmet (supplies raised from zero); 36.4 dB in the CI run of f2186e9 | tt | CI run |
 | total power at 100 MS/s | 1.8 mW or less | 1.11 mW | tt | CI run |
-| ramp of 128 conversions: missing codes, reversals | none, none | 2 and 0 (codes 7 and 32), unmet | tt | CI run |
-| | | no value: one record segment's operating point failed (timestep too small), unmet | ss_cold | CI run |
-| | | 0 and 0 | ff_hot | CI run |
-| wrong codes 50 ns or more after power-down release | none | 0 | tt, ff_hot | CI run |
-| | | no value: the deck's operating point failed (timestep too small), unmet | ss_cold | CI run |
-| trim range, worst comparator | -40 to +40 mV or wider | -48.6 to +52.8 mV | tt | CI run |
-| | | -44.1 to +40.8 mV | ss_cold | CI run |
-| | | -41.2 to +61.5 mV | ff_hot | CI run |
-| | | -32.1 to +41.4 mV at the worst of 8 mismatch samples (low side unmet on 2 samples) | tt | CI run |
-| largest trim step | 5 mV or less | 4.75, 4.21, 4.90 mV; 4.86 mV on the samples | tt, ss_cold, ff_hot | CI run |
-| power-down current | 10 uA or less (vdda) | 1.25 uA from vdda, 1.68 uA from vddd | ff_hot | CI run |
-| trim-path gate error after a code step, first strobe (own row, 0.12) | | 0.94, 1.65, 0.68 of a code, unmet | tt, ss_cold, ff_hot | CI run |
-| trim-path gate error after a code step, second strobe (own row, 0.1) | | 0.09, 0.30 (unmet), 0.04 of a code | tt, ss_cold, ff_hot | CI run |
-| CPU time a conversion (about 1260 MOS devices) | | 16.7 to 21.0 s | every corner | CI run |
+| ramp of 128 conversions: missing codes, reversals | none, none | 0 and 0 | tt | CI run |
+| | | 13 and 2, unmet (the fine sign decides late) | ss_cold | CI run |
+| | | 1 and 0, unmet | ff_hot | CI run |
+| wrong codes 50 ns or more after power-down release | none | 0 | tt, ss_cold, ff_hot | CI run |
+| trim range, worst comparator | -40 to +40 mV or wider | -48.7 to +52.9 mV, largest step 4.60 mV | tt | CI run |
+| | | -44.1 to +40.8 mV, step 4.21 mV; -41.2 to +61.5 mV, step 4.90 mV | ss_cold, ff_hot | CI run of f2186e9 |
+| | | -32.1 to +41.4 mV at the worst of 8 mismatch samples (low side unmet on 2 samples) | tt | CI run of f2186e9 |
+| trim coverage of the extracted array, worst comparator | 40 mV or more | 28.0, 28.0 and 18.9 mV, unmet | tt, ss_cold, ff_hot | cmp_array run (extracted) |
+| power-down current | 10 uA or less (vdda) | 1.25 uA from vdda, 1.68 uA from vddd | ff_hot | CI run of f2186e9 |
+| trim-path gate error after a code step, first and second strobe (own rows, 0.12 and 0.1) | | 0.94, 1.65, 0.68 and 0.09, 0.30, 0.04 of a code, unmet | tt, ss_cold, ff_hot | CI run of f2186e9 |
+| CPU time a conversion (adc_core about 1285 MOS devices) | | 26 to 35 s on a machine loaded about four times over | every corner | CI run |
 
-SNDR is met at tt, and the trim range and steps are met at every corner without mismatch. The ramp at tt, which the previous CI run met, now misses codes 7 and 32: in calibration the coarse sign sees a presented zero of +7.2 mV instead of about +2 mV, and the narrower codes follow from that. At ss_cold the operating point of one ramp segment and of the wake deck failed with too small a timestep, so those rows gave no value. On the mismatch samples the high side is now covered and the low side misses on two of eight samples, the trim path does not settle by the first strobe after a code change, and the kickback of the coarse flash strobe moves the fine sign's trip point by about 1 LSB. The design notes give the causes, and everything that is unmet or not built yet is listed in `signoff/pending` with its reason.
+The drawn comparator array (`layout/cmp_array.tcl`, 7432 um2) is clean in the KLayout and Magic DRC decks, matches its schematic in netgen, and its planted crossed-finger fault is caught by LVS. Its latch outputs carry about 23 fF of wiring, so the extracted trim covers less than the schematic, and the array is not yet put back into the converter. The crossings of supply, temperature and passives are recorded on the [crossings page](doc/crossings.rst) from the run of 88a1fc8, with nine misses in four blocks. A converter held at the trip point of c0 gave codes within 1 LSB of its neighbours at tt (design notes). The design notes give the causes, and everything that is unmet or not built yet is listed in `signoff/pending` with its reason.
 
 ## Running it
 
@@ -72,7 +69,7 @@ Other targets, outside CI:
 | `make metastable CORNER=tt` | a converter held at the trip point of c0 by bisection of its DC input, with the codes half an LSB either side and any DAC group left at mid-rail |
 | `make crossings` | each block's shortest bench at the five crossings of supply, temperature and passives, two ngspice processes at a time, about 70 minutes; writes `doc/crossings.rst` and fails on any miss |
 
-The CI run took about 80 minutes of wall time on eight cores (sign-off 4669 s), which misses both the 30-minute aim of the specification and the project's 60-minute aim. Each converter bench simulates about 1260 MOS devices, first for a trim search of 50 calibration periods in one transient and then for its record in eight parallel segments, at 17 to 21 CPU seconds a period. Four of them (one sndr and three ramps) run beside three wake runs, eleven trim runs, the trim-path bench and the planted crossed-tap fault on it, so the record segments load the eight cores about four times over. The kickback bench has no row yet, so sign-off does not run it.
+The CI run of f2186e9 took about 80 minutes of wall time on eight cores (sign-off 4669 s), which misses both the 30-minute aim of the specification and the project's 60-minute aim. Each converter bench simulates about 1285 MOS devices, first for a trim search of 50 calibration periods in one transient and then for its record in eight parallel segments. Four of them (one sndr and three ramps) run beside three wake runs, eleven trim runs, the trim-path bench and the planted crossed-tap fault on it, so the record segments load the eight cores about four times over. The drawn array's configuration adds about five minutes. The kickback bench has no row yet, so sign-off does not run it.
 
 The project uses the IHP SG13G2 kit installed under `$PDK_ROOT` (`/opt/pdk/ihp-sg13g2`) and the `signoff` command installed on the machine's path.
 
