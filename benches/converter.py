@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from adc.measure import RecordError, as_codes, ramp_figures, sndr_db  # noqa: E402
+from trim import BenchError, Spice, read  # noqa: E402  (benches/trim.py)
 
 ROOT = os.getcwd()
 LEVELS = ["spice/seq.spice", "spice/enc.spice", "spice/cmp_array.spice", "spice/dac.spice", "spice/adc_core.spice"]
@@ -26,8 +27,10 @@ STEP = 40e-12
 # reltol of 1e-3 halves the Newton iterations against 1e-4 and moved no
 # top-plate voltage at a strobe by more than 0.07 mV in a comparison run.
 # rshunt gives every node 1e12 ohm to ground, which let the operating point of
-# a calibration deck converge at ss_cold where it had failed.
-TRAN_OPTIONS = ".option reltol=1e-3 rshunt=1e12"
+# a calibration deck converge at ss_cold where it had failed. KLU gave the same
+# top-plate voltages at every strobe as the default solver in four-period runs
+# at tt, ss_cold and ff_hot, with about 10% less CPU time.
+TRAN_OPTIONS = ".option reltol=1e-3 rshunt=1e12 klu"
 
 # COMPARATORS
 COMPARATORS = ["cs", "c0", "c1", "c2", "fs", "f0", "f1", "f2"]
@@ -126,65 +129,53 @@ def dc_input(corner, lsb_from_zero):
 
 # TRIM SEARCH
 
-def trim_search(corner):
-    # The search runs in the bench, outside the IP: HOLD calibration periods a
-    # step, the five states in order, bit 4 down to bit 0. A trial bit is kept
-    # when dec is high at the rising clk_s that ends its step, because a
-    # higher code raises the trip point.
-    high, half = corner.vddd, corner.vddd / 2
-    lines = [
-        f".model bench_adc adc_bridge(in_low={half - 0.01} in_high={half + 0.01} rise_delay=1e-12 fall_delay=1e-12)",
-        f".model bench_dac dac_bridge(out_low=0 out_high={high} out_undef={half} t_rise={EDGE} t_fall={EDGE})",
-        ".model bench_dff d_dff(clk_delay=10e-12 set_delay=10e-12 reset_delay=10e-12 rise_delay=10e-12 "
-        "fall_delay=10e-12)",
-        ".model bench_and d_and(rise_delay=1e-12 fall_delay=1e-12)",
-        ".model bench_or d_or(rise_delay=1e-12 fall_delay=1e-12)",
-        ".model bench_nor d_nor(rise_delay=1e-12 fall_delay=1e-12)",
-        ".model bench_xor d_xor(rise_delay=1e-12 fall_delay=1e-12)",
-        ".model bench_one d_pullup(load=0)",
-        "abench_one one bench_one",
-    ]
+# The search runs in the bench, outside the IP, as the calibration logic would: HOLD calibration periods a step, the
+# five states in order, bit 4 down to bit 0. ngspice runs in pipe mode and stops at the rising clk_s that ends each
+# step, where a trial bit is cleared if its comparator decided low, because a higher code raises the trip point.
+# The deck holds no digital code models: their event handling doubled the time points of every period.
 
-    # Each bridge input forces time points at its crossings, so clk_s and dec
-    # reach the search only while cal is high.
-    lines.append(f"bbench_clk gclk 0 v=v(clk_s)*v(cal_src)/{high}")
-    lines.append("abench_clk [gclk] [dclk] bench_adc")
-    for k in range(8):
-        lines.append(f"bbench_dec{k} gdec{k} 0 v=v(dec{k})*v(cal_src)/{high}")
-    lines.append("abench_dec [" + " ".join(f"gdec{k}" for k in range(8)) + "] [" +
-                 " ".join(f"ddec{k}" for k in range(8)) + "] bench_adc")
+# A code or mode pin moves this long after clk_s starts to rise, as a flip-flop clocked by it would.
+LATCH = 35e-12
+# The decisions are read this long before that rising edge, when the last strobe has long decided.
+READ_AHEAD = 20e-12
 
-    # period register: q_j rises at the start of period j, and step j spans
-    # periods HOLD j to HOLD j + HOLD - 1
-    for period in range(CAL_PERIODS + 1):
-        data = "one" if period == 0 else f"q{period - 1}"
-        lines.append(f"abench_q{period} {data} dclk NULL NULL q{period} qb{period} bench_dff")
-    for step in range(CAL_STEPS):
-        last = HOLD * step + HOLD - 1
-        lines.append(f"abench_s{step} [q{last} qb{last + 1}] s{step} bench_and")
 
-    # trial bits
+def step_end(step):
+    return period_start(HOLD * step + HOLD)
+
+
+def rise_at(name, when):
+    return f"v{name} {name} 0 pwl(0 0 {when:.4e} 0 {when + EDGE:.4e} 1)"
+
+
+def search_pins(corner):
+    high = corner.vddd
+    lines = []
+
+    # mode pins, a fixed schedule: cal until the last step ends, and thr2 to thr0 the number of the state
+    fall = period_start(CAL_PERIODS) + LATCH
+    lines.append(f"vcal cal_src 0 pwl(0 {high} {fall:.4e} {high} {fall + EDGE:.4e} 0)")
+    for bit in range(3):
+        points = ["0 0"]
+        for state in range(1, STATES):
+            was, now = (state - 1) >> bit & 1, state >> bit & 1
+            if was != now:
+                when = period_start(HOLD * TRIM_BITS * state) + LATCH
+                points += [f"{when:.4e} {was * high}", f"{when + EDGE:.4e} {now * high}"]
+        lines.append(f"vthr{bit} thr{bit}_src 0 pwl({' '.join(points)})")
+    for pin in ("cal", "thr0", "thr1", "thr2"):
+        lines.append(f"r{pin} {pin}_src {pin} {SOURCE_OHMS}")
+
+    # trim bits: set at the start of their step, cleared at its end when vclear has been raised
     for k in range(8):
         for bit in range(TRIM_BITS):
             step = TRIM_BITS * STATE_OF[k] + TRIM_BITS - 1 - bit
-            enter = "qb0" if step == 0 else f"s{step - 1}"
             name = f"{k}_{bit}"
-            lines += [f"abench_keep{name} [s{step} ddec{k}] keep{name} bench_and",
-                      f"abench_idle{name} [{enter} s{step}] idle{name} bench_nor",
-                      f"abench_hold{name} [idle{name} code{name}] hold{name} bench_and",
-                      f"abench_next{name} [{enter} keep{name} hold{name}] next{name} bench_or",
-                      f"abench_code{name} next{name} dclk NULL NULL code{name} codeb{name} bench_dff",
-                      f"abench_tr{name} [code{name} codeb{name}] [tr{name} trb{name}] bench_dac"]
-
-    # mode pins
-    state = [HOLD * TRIM_BITS * index for index in range(STATES)]
-    lines += [f"abench_thr0a [q{state[1]} q{state[2]}] x12 bench_xor",
-              f"abench_thr0b [q{state[3]} q{state[4]}] x34 bench_xor",
-              f"abench_thr0 [x12 x34] dthr0 bench_xor",
-              f"abench_thr1 [q{state[2]} qb{state[4]}] dthr1 bench_and",
-              f"abench_mode [qb{CAL_PERIODS} dthr0 dthr1 q{state[4]}] [cal_src thr0_src thr1_src thr2_src] bench_dac"]
-    for pin in ("cal", "thr0", "thr1", "thr2"):
-        lines.append(f"r{pin} {pin}_src {pin} {SOURCE_OHMS}")
+            lines += [rise_at(f"trial{name}", period_start(HOLD * step) + LATCH),
+                      rise_at(f"end{name}", step_end(step) + LATCH),
+                      f"vclear{name} clear{name} 0 dc 0",
+                      f"btr{name} tr{name} 0 v={high}*v(trial{name})*(1-v(clear{name})*v(end{name}))",
+                      f"btrb{name} trb{name} 0 v={high}-v(tr{name})"]
     return lines
 
 
@@ -201,7 +192,7 @@ def trim_pins(corner, codes):
         level_source("thr2", 0)
 
 
-def deck(corner, input_lines, periods, mode_lines, pd_lines=None, extra=None, measures=()):
+def deck(corner, input_lines, periods, mode_lines, pd_lines=None, extra=None, measures=(), control=True):
     lines = [f"converter bench {corner.name}",
              f".include {corner.header}",
              f".include {corner.netlist}"]
@@ -229,13 +220,15 @@ def deck(corner, input_lines, periods, mode_lines, pd_lines=None, extra=None, me
         lines.append(f"xload_n{bit} dl{bit} d{bit} vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1")
     lines += extra or []
 
-    stop = period_start(periods) + 2e-9
+    # the code of the last conversion is read 2 ns into the period after it
+    stop = period_start(periods) + 2.5e-9
     probes = sorted({f"v(xadc.{net})" for pair in INPUT_OF for net in pair})
     saved = [f"v(d{b})" for b in range(6)] + [f"v(dec{k})" for k in range(8)] + probes
     saved += [f"v(tr{k}_{b})" for k in range(8) for b in range(TRIM_BITS)]
-    lines += [TRAN_OPTIONS,
-              ".save " + " ".join(saved) + " i(vdda) i(vddd)",
-              ".control",
+    lines += [TRAN_OPTIONS, ".save " + " ".join(saved) + " i(vdda) i(vddd)"]
+    if not control:
+        return "\n".join(lines + [".end"]) + "\n"
+    lines += [".control",
               f"tran {STEP:.3e} {stop:.4e}"]
     lines += [f"meas tran {name} {expression}" for name, expression in measures]
     lines += ["quit", ".endc", ".end"]
@@ -285,11 +278,14 @@ def cpu_seconds():
 
 # MEASURES
 
-def logic(corner, values, name):
-    level = values[name]
+def level_bit(corner, level, name):
     if corner.vddd * 0.2 < level < corner.vddd * 0.8:
         raise SimulationError(f"{name} is at {level:.3f} V, neither 0 nor 1")
     return int(level > corner.vddd / 2)
+
+
+def logic(corner, values, name):
+    return level_bit(corner, values[name], name)
 
 
 def code_measures(first, count):
@@ -327,22 +323,57 @@ def power_mw(corner, values):
 # TRIM SEARCH RUN
 
 def search(corner):
-    measures = common_mode_measures("cal", 0)
-    for k in range(8):
-        when = period_start(HOLD * TRIM_BITS * STATE_OF[k] + 1) + STROBES[STROBE_OF[k]]
-        plus, minus = INPUT_OF[k]
-        measures += [(f"tp{k}", f"find v(xadc.{plus}) at={when:.4e}"),
-                     (f"tn{k}", f"find v(xadc.{minus}) at={when:.4e}")]
-        end = period_start(CAL_PERIODS) + 1e-9
-        measures += [(f"tr{k}_{bit}", f"find v(tr{k}_{bit}) at={end:.4e}") for bit in range(TRIM_BITS)]
-    text = deck(corner, dc_input(corner, 0.0), CAL_PERIODS, trim_search(corner), measures=measures)
-    values = Run(corner, "search", text, measures).values()
+    folder = os.path.join(corner.folder, "search")
+    os.makedirs(folder, exist_ok=True)
+    spiceinit = os.path.join(corner.folder, ".spiceinit")
+    if os.path.exists(spiceinit):
+        shutil.copy(spiceinit, folder)
+    last = CAL_STEPS - 1
+    with open(os.path.join(folder, "bench.sp"), "w") as handle:
+        handle.write(deck(corner, dc_input(corner, 0.0), CAL_PERIODS, search_pins(corner), control=False))
 
-    codes = []
+    owners = {step: [(k, TRIM_BITS - 1 - step % TRIM_BITS) for k in range(8) if STATE_OF[k] == step // TRIM_BITS]
+              for step in range(CAL_STEPS)}
+    codes = [0] * 8
+    spice = Spice(folder, os.path.join(folder, "bench.log"))
+    try:
+        spice("source bench.sp")
+        spice(f"stop when time > {step_end(0) - READ_AHEAD:.4e}")
+        spice(f"tran {STEP:.3e} {step_end(last) + 2 * LATCH:.4e}")
+        for step in range(CAL_STEPS):
+            names = [f"dec{k}" for k, _ in owners[step]]
+            now, levels = read(spice, names)
+            if not step_end(step) - READ_AHEAD < now * 1e-9 <= step_end(step) + LATCH:
+                raise SimulationError(f"search stopped at {now:.3f} ns, outside the read of step {step}")
+            commands = []
+            for (k, bit), level in zip(owners[step], levels):
+                if level_bit(corner, level, f"dec{k} in step {step}"):
+                    codes[k] |= 1 << bit
+                else:
+                    commands.append(f"alter vclear{k}_{bit} dc = 1")
+            commands += ["delete all"]
+            if step < last:
+                commands.append(f"stop when time > {step_end(step + 1) - READ_AHEAD:.4e}")
+            spice("\n".join(commands + ["resume"]))
+
+        measures = common_mode_measures("cal", 0)
+        for k in range(8):
+            when = period_start(HOLD * TRIM_BITS * STATE_OF[k] + 1) + STROBES[STROBE_OF[k]]
+            plus, minus = INPUT_OF[k]
+            measures += [(f"tp{k}", f"find v(xadc.{plus}) at={when:.4e}"),
+                         (f"tn{k}", f"find v(xadc.{minus}) at={when:.4e}")]
+        text = spice("\n".join(f"meas tran {name} {expression}" for name, expression in measures))
+    finally:
+        spice.close()
+    values = {}
+    for name, _ in measures:
+        match = re.search(rf"(?m)^{name}\s+=\s+(\S+)", text)
+        if not match:
+            raise SimulationError(f"search: measure {name} gave no value; see search/bench.log")
+        values[name] = float(match.group(1))
+
     for k, name in enumerate(COMPARATORS):
-        code = sum(logic(corner, values, f"tr{k}_{bit}") << bit for bit in range(TRIM_BITS))
-        codes.append(code)
-        print(f"trim_code_{name} = {code}")
+        print(f"trim_code_{name} = {codes[k]}")
         print(f"trip_target_mv_{name} = {1e3 * (values[f'tp{k}'] - values[f'tn{k}']):.3f}")
     print(f"top_cm_cal_v = {common_mode(values, 'cal'):.4f}")
     return codes
@@ -363,7 +394,7 @@ def run_record(corner, kind):
             pitch = 66.0 / (RECORD - 1)
             source = ramp_input(corner, 1, length, -1.0 + first * pitch, -1.0 + (first + length - 1) * pitch)
         measures = code_measures(1, length) + power_measures(1, 1 + length) + common_mode_measures("conv", 1)
-        text = deck(corner, source, length + 2, trim_pins(corner, codes), measures=measures)
+        text = deck(corner, source, length + 1, trim_pins(corner, codes), measures=measures)
         runs.append(Run(corner, f"{kind}{segment}", text, measures))
 
     record, powers, values = [], [], []
@@ -376,7 +407,7 @@ def run_record(corner, kind):
         handle.write("\n".join(str(code) for code in record) + "\n")
 
     print(f"top_cm_conv_v = {common_mode(values[0], 'conv'):.4f}")
-    print(f"cpu_s_per_conversion = {cpu / (SEGMENTS * (length + 2)):.2f}")
+    print(f"cpu_s_per_conversion = {cpu / (SEGMENTS * (length + 1)):.2f}")
     if kind == "sndr":
         print(f"power_mw = {np.mean(powers):.4f}")
         print(f"sndr_db = {sndr_db(as_codes(record, RECORD), SINE_CYCLES, RECORD):.3f}")
@@ -411,7 +442,7 @@ def run_wake(corner):
     pd_rise = period_start(awake)
     release = pd_rise + asleep * PERIOD
     first_checked = int(np.ceil((release + 50e-9 - sample_time(0)) / PERIOD))
-    periods = first_checked + checked + 1
+    periods = first_checked + checked
     pd_lines = [f"vpd pd_src 0 pwl(0 0 {pd_rise:.4e} 0 {pd_rise + EDGE:.4e} {corner.vddd} "
                 f"{release:.4e} {corner.vddd} {release + EDGE:.4e} 0)",
                 f"rpd pd_src pd {SOURCE_OHMS}"]
@@ -437,7 +468,7 @@ def main():
             run_wake(corner)
         else:
             run_record(corner, sys.argv[1])
-    except (SimulationError, RecordError) as error:
+    except (SimulationError, RecordError, BenchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"cpu_s_total = {cpu_seconds():.0f}")

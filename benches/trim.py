@@ -53,6 +53,10 @@ SEARCH_LIMIT = 0.3
 MIDDLE = 16
 ORDER = list(range(MIDDLE, 32)) + list(range(MIDDLE - 1, -1, -1))
 
+# A mismatch sample is judged only on how far trim reaches (trim_low_mismatch, trim_high_mismatch), so a sample
+# run measures the two end codes alone. The shape of the curve (steps, reversals) is measured at the corners.
+ENDS = [31, 0]
+
 
 class BenchError(RuntimeError):
     pass
@@ -62,9 +66,10 @@ class BenchError(RuntimeError):
 class Search:
     """Trip point of each code in turn, from a guess that extends the codes already measured."""
 
-    def __init__(self):
+    def __init__(self, codes=ORDER):
+        self.codes = list(codes)
         self.trips = {}
-        self.queue = list(ORDER)
+        self.queue = list(codes)
         self.undecided = 0
         self.probes = 0
         self._start()
@@ -75,7 +80,7 @@ class Search:
 
     @property
     def code(self):
-        return self.queue[0] if self.queue else ORDER[-1]
+        return self.queue[0] if self.queue else self.codes[-1]
 
     def _guess(self, code):
         """First probe and gallop step: a line through the last few trip points on this side, or a wide start."""
@@ -83,6 +88,9 @@ class Search:
             return 0.37e-3, FIRST_GALLOP
         side = -1 if code < MIDDLE else 1
         known = [near for near in (code - side * n for n in range(1, 5)) if near in self.trips]
+        if not known:
+            # the other end of the curve is known: start from its mirror image
+            return -next(iter(self.trips.values())), FIRST_GALLOP
         if len(known) < 2:
             return self.trips[known[0]] + side * DESIGN_STEP, 2 * RESOLUTION
         slope, intercept = np.polyfit(known, [self.trips[near] for near in known], 1)
@@ -237,8 +245,8 @@ def read(spice, names):
     return values[0] * 1e9, values[1:]
 
 
-def run_lane(lane, folder, vdd, header, netlist, cycles_max=6000):
-    searches = {name: Search() for name in lane}
+def run_lane(lane, folder, vdd, header, netlist, codes=ORDER, cycles_max=6000):
+    searches = {name: Search(codes) for name in lane}
     path = folder / f"lane_{'_'.join(lane)}.sp"
     path.write_text(deck(lane, searches, vdd, header, netlist))
     index = {name: NAMES.index(name) for name in lane}
@@ -309,12 +317,13 @@ def environment():
 
 def main():
     folder, vdd, header, netlist = environment()
+    codes = ENDS if os.environ.get("SIGNOFF_SEED") else ORDER
     lanes = LANES
     if len(sys.argv) > 1:
         lanes = [LANES[int(number)] for number in sys.argv[1:]]
     table = {}
     for lane in lanes:
-        found, cycles, strobes = run_lane(lane, folder, vdd, header, netlist)
+        found, cycles, strobes = run_lane(lane, folder, vdd, header, netlist, codes)
         table |= found
         label = "_".join(lane)
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -326,14 +335,19 @@ def main():
         if name not in table:
             continue
         trips = table[name]
-        if len(trips) != 32:
-            raise BenchError(f"comparator {name} has {len(trips)} trip points of 32")
-        rows.append([trips[code] * 1e3 for code in range(32)])
+        if len(trips) != len(codes):
+            raise BenchError(f"comparator {name} has {len(trips)} trip points of {len(codes)}")
+        rows.append([trips[code] * 1e3 for code in sorted(codes)])
     with open(folder / "trips.csv", "w") as file:
-        file.write("comparator," + ",".join(f"code{code}" for code in range(32)) + "\n")
+        file.write("comparator," + ",".join(f"code{code}" for code in sorted(codes)) + "\n")
         for name, row in zip([name for name in NAMES if name in table], rows):
             file.write(name + "," + ",".join(f"{value:.4f}" for value in row) + "\n")
-    figures = trim.figures(rows, RESOLUTION * 1e3) if len(rows) == 8 else {}
+    if len(rows) < 8:
+        figures = {}
+    elif codes == ENDS:
+        figures = {"low_mv": trim.low_mv(rows, codes=2), "high_mv": trim.high_mv(rows, codes=2)}
+    else:
+        figures = trim.figures(rows, RESOLUTION * 1e3)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
