@@ -27,9 +27,9 @@ STEP = 40e-12
 # reltol of 1e-3 halves the Newton iterations against 1e-4 and moved no
 # top-plate voltage at a strobe by more than 0.07 mV in a comparison run.
 # rshunt gives every node 1e12 ohm to ground, which let the operating point of
-# a calibration deck converge at ss_cold where it had failed. KLU gave the same
-# top-plate voltages at every strobe as the default solver in four-period runs
-# at tt, ss_cold and ff_hot, with about 10% less CPU time.
+# a calibration deck converge at ss_cold where it had failed. KLU gave the
+# strobe inputs of the default solver within 2 uV in four-period runs at tt,
+# ss_cold and ff_hot; it shortens the matrix factoring, not the device loads.
 TRAN_OPTIONS = ".option reltol=1e-3 rshunt=1e12 klu"
 
 # COMPARATORS

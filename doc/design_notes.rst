@@ -278,6 +278,49 @@ ss_cold with a singular matrix in the reference ladder, and it saved only
 time. The converter benches keep Gear integration with reltol 1e-4 and
 the sparse solver, at 14 to 25 CPU seconds a period.
 
+Later, with rshunt of 1e12 ohm on every node, KLU found the operating
+point at ss_cold. Four-period decks (schematic, mid trim codes, Gear,
+reltol 1e-3) gave the strobe inputs of the sparse solver within 2 uV with
+KLU at tt, ss_cold and ff_hot, so the converter decks now use KLU. It
+shortens only the matrix factoring, a tenth of the time.
+Trapezoidal integration stays out: in the same decks it moved the input
+of c0 at ss_cold by 3.1 mV at one strobe for 15% less time.
+
+CI past its 120 minutes
+-----------------------
+
+The CI run of c50fe08 did not finish within 120 minutes. Three causes
+were measured afterwards (schematic, one ngspice per deck, tt unless
+named):
+
+- The trim search deck cost 54 CPU seconds a period against 31 for a
+  record deck. A record deck with the calibration pins held high took
+  1224 time points for 3.2 periods; the same deck with one adc_bridge and
+  one d_dff added, which drive nothing in the circuit, took 2420. The
+  event handling of the digital code models doubled the time points, and
+  removing the decision bridges from the search changed nothing. The
+  search now runs in ngspice's pipe mode without digital models: it stops
+  at each rising clk_s that ends a step, reads the decisions and clears
+  trial bits through ``alter``, and the code and mode pins are sources
+  with 50 ps edges at the times the flip-flops gave. A search of 51
+  periods took 1121 CPU seconds at tt, 1039 at ss_cold and 1155 at
+  ff_hot, against 2223 at tt and 2081 at ss_cold for the former search
+  on the same circuit. The codes were the same at tt. At ss_cold c0 and
+  c2 came out one code apart (19 and 13 against 18 and 14), with the
+  trip target of c2 at 76.4 mV against 80.5 mV. That target is about
+  120 mV at tt and ff_hot; why it falls so far at ss_cold is not known
+  yet, and the two decks' time points move it.
+- Each trim run measured all 32 codes of every comparator, about 1700
+  CPU seconds, also on the eight mismatch samples, whose rows judge only
+  how far trim reaches. A sample run now measures codes 31 and 0 alone
+  (141 CPU seconds for the lane of cs, c0 and f0 against 586).
+- The trim bench had a limit of 45 minutes a run, while the eight record
+  segments of each converter bench load the cores about four times
+  over. It now has 120 minutes, as the converter benches do.
+
+Each record segment also stops 2.5 ns into the period after its last
+conversion instead of simulating one more whole period.
+
 Encoder drawing current in power-down
 -------------------------------------
 
