@@ -298,8 +298,8 @@ the drawn comparator array.
    * - C5
      - adc_core over 1000 MOS devices and about 28 CPU seconds a conversion.
      - sets CI time
-     - Open at 1261 devices: seq and enc are now gate cells under hand-written subcircuits, at 248 and 104 devices. Trapezoidal integration and KLU were measured at every corner and rejected (a code changed at ff_hot, KLU failed the ss_cold operating point).
-     - every converter bench prints cpu_s_per_conversion
+     - Open at 1285 devices: seq and enc are now gate cells under hand-written subcircuits, at 248 and 104 devices, and the tap selectors hold 496. Trapezoidal integration stays out (a code changed at ff_hot, 3.1 mV at one strobe at ss_cold). KLU is used since rshunt let it find the ss_cold operating point, with the strobe inputs of the sparse solver within 2 uV at every corner. The trim search runs without digital code models, which halved its CPU time a period, and the trim bench's mismatch samples measure only the end codes that their rows judge (design note "CI past its 120 minutes"). In the CI run of 78302df: 18.1 and 18.3 CPU seconds a conversion at tt (against 15), 14.0 to 18.2 at the other corners, and about 52 minutes of CI wall time on eight cores (sign-off 3078 s).
+     - every converter bench prints cpu_s_per_conversion; .ci/run prints the sign-off wall time
    * - C6
      - No estimated wire loads above the leaf cells.
      - hides a failure
@@ -313,7 +313,7 @@ the drawn comparator array.
    * - C8
      - Wake fails at ss_cold (operating point) and ff_hot.
      - blocks the wake row
-     - The bench forces sleep nodes through conductances that act only while pd is high. tt and ff_hot pass; at ss_cold the deck's operating point failed again (timestep too small) in the CI run of f2186e9.
+     - The bench forces sleep nodes through conductances that act only while pd is high, and rshunt on every node lets the powered operating point converge at ss_cold. In the CI run of 78302df tt and ff_hot pass; at ss_cold the converter gives code 40 for an input in code 32 before power-down and from the second conversion after release (the first gives 32), so the row is open there for the converter's ss_cold error, not for the wake.
      - wake rows (pending at ss_cold)
    * - C9
      - A decision near the trip point left a rail at mid-supply.

@@ -23,23 +23,24 @@ The design, its nets, clocks, DAC groups and calibration states are in [doc/desi
 
 ## Results
 
-The converter figures are from the schematic, in the sign-off run of `.ci/run` on a clean clone of commit 5231535 (the CI run). That run raised the supplies of every converter deck from zero, which let every operating point converge but left the first conversions of each record segment unsettled, so SNDR fell. The converter decks have since gone back to a powered operating point with rshunt on every node, and that change has not been through a whole run. The CI run had not finished its trim samples, trim-path, power-down and kickback benches when these figures were taken, so those rows quote the CI run of f2186e9, whose comparator, trim path and decks they share. The drawn array's figures are from `signoff run signoff/cmp_array.toml` on a clone of the same commit (extracted).
+The converter figures are from the schematic, in the sign-off run of `.ci/run` on a clean clone of commit 78302df (the CI run), whose circuit and benches are those committed now. The drawn array's figures are from the same run's `signoff run signoff/cmp_array.toml` (extracted).
 
 | figure | specification | result | corner | run |
 | --- | --- | --- | --- | --- |
-| SNDR, 128 coherent conversions of a 63/128 fs sine | 35 dB or more | 31.8 dB, unmet (supplies raised from zero); 36.4 dB in the CI run of f2186e9 | tt | CI run |
-| total power at 100 MS/s | 1.8 mW or less | 1.11 mW | tt | CI run |
-| ramp of 128 conversions: missing codes, reversals | none, none | 0 and 0 | tt | CI run |
-| | | 13 and 2, unmet (the fine sign decides late) | ss_cold | CI run |
-| | | 1 and 0, unmet | ff_hot | CI run |
-| wrong codes 50 ns or more after power-down release | none | 0 | tt, ss_cold, ff_hot | CI run |
+| SNDR, 128 coherent conversions of a 63/128 fs sine | 35 dB or more | 35.98 dB | tt | CI run |
+| total power at 100 MS/s | 1.8 mW or less | 1.105 mW | tt | CI run |
+| ramp of 128 conversions: missing codes, reversals | none, none | 1 and 0, unmet (code 32 narrower than the ramp pitch) | tt | CI run |
+| | | 13 and 5, unmet (the fine sign decides late) | ss_cold | CI run |
+| | | 1 and 0, unmet (code 32, as at tt) | ff_hot | CI run |
+| wrong codes 50 ns or more after power-down release | none | 0 | tt, ff_hot | CI run |
+| | | 1, unmet (steady code 40 for an input in code 32) | ss_cold | CI run |
 | trim range, worst comparator | -40 to +40 mV or wider | -48.7 to +52.9 mV, largest step 4.60 mV | tt | CI run |
-| | | -44.1 to +40.8 mV, step 4.21 mV; -41.2 to +61.5 mV, step 4.90 mV | ss_cold, ff_hot | CI run of f2186e9 |
-| | | -32.1 to +41.4 mV at the worst of 8 mismatch samples (low side unmet on 2 samples) | tt | CI run of f2186e9 |
-| trim coverage of the extracted array, worst comparator | 40 mV or more | 28.0, 28.0 and 18.9 mV, unmet | tt, ss_cold, ff_hot | cmp_array run (extracted) |
-| power-down current | 10 uA or less (vdda) | 1.25 uA from vdda, 1.68 uA from vddd | ff_hot | CI run of f2186e9 |
-| trim-path gate error after a code step, first and second strobe (own rows, 0.12 and 0.1) | | 0.94, 1.65, 0.68 and 0.09, 0.30, 0.04 of a code, unmet | tt, ss_cold, ff_hot | CI run of f2186e9 |
-| CPU time a conversion (adc_core about 1285 MOS devices) | | 26 to 35 s on a machine loaded about four times over | every corner | CI run |
+| | | -44.2 to +40.9 mV, step 4.09 mV; -41.4 to +61.8 mV, step 4.98 mV | ss_cold, ff_hot | CI run |
+| | | -32.1 to +41.3 mV at the worst of 8 mismatch samples (low side unmet on 2 samples; a sample measures codes 0 and 31) | tt | CI run |
+| trim coverage of the extracted array, worst comparator | 40 mV or more | 28.0, 28.0 and 18.9 mV, unmet | tt, ss_cold, ff_hot | CI run (extracted) |
+| power-down current | 10 uA or less (vdda) | 1.30 uA from vdda, 1.68 uA from vddd | ff_hot | CI run |
+| trim-path gate error after a code step, first and second strobe (own rows, 0.12 and 0.1) | | 0.94, 1.65, 0.68 and 0.09, 0.30, 0.04 of a code, unmet | tt, ss_cold, ff_hot | CI run |
+| CPU time a conversion (adc_core about 1285 MOS devices) | 15 s or less at tt (project aim) | 18.1 and 18.3 s at tt (ramp, sndr), 14.0 to 18.2 s at the other corners, with the eight cores loaded about four times over | every corner | CI run |
 
 The drawn comparator array (`layout/cmp_array.tcl`, 7432 um2) is clean in the KLayout and Magic DRC decks, matches its schematic in netgen, and its planted crossed-finger fault is caught by LVS. Its latch outputs carry about 23 fF of wiring, so the extracted trim covers less than the schematic, and the array is not yet put back into the converter. The crossings of supply, temperature and passives are recorded on the [crossings page](doc/crossings.rst) from the run of 88a1fc8, with nine misses in four blocks. A converter held at the trip point of c0 gave codes within 1 LSB of its neighbours at tt (design notes). The design notes give the causes, and everything that is unmet or not built yet is listed in `signoff/pending` with its reason.
 
@@ -69,7 +70,7 @@ Other targets, outside CI:
 | `make metastable CORNER=tt` | a converter held at the trip point of c0 by bisection of its DC input, with the codes half an LSB either side and any DAC group left at mid-rail |
 | `make crossings` | each block's shortest bench at the five crossings of supply, temperature and passives, two ngspice processes at a time, about 70 minutes; writes `doc/crossings.rst` and fails on any miss |
 
-The CI run of f2186e9 took about 80 minutes of wall time on eight cores (sign-off 4669 s), which misses both the 30-minute aim of the specification and the project's 60-minute aim. Each converter bench simulates about 1285 MOS devices, first for a trim search of 50 calibration periods in one transient and then for its record in eight parallel segments. Four of them (one sndr and three ramps) run beside three wake runs, eleven trim runs, the trim-path bench and the planted crossed-tap fault on it, so the record segments load the eight cores about four times over. The drawn array's configuration adds about five minutes. The kickback bench has no row yet, so sign-off does not run it.
+The CI run of 78302df took about 52 minutes of wall time on eight cores (sign-off 3078 s, of which the converter's configuration 2868 s for its rows and 159 s for the planted crossed-tap fault), within the project's 60-minute aim and still over the specification's 30-minute aim. Each converter bench simulates about 1285 MOS devices, first for a trim search of 50 calibration periods (about 1100 CPU seconds, in ngspice's pipe mode) and then for its record in eight parallel segments. Four of them (one sndr and three ramps) run beside three wake runs, eleven trim runs, the trim-path bench and the planted crossed-tap fault on it, so the record segments load the eight cores about four times over. The trim bench's eight mismatch samples measure only the end codes, which their rows judge. The kickback bench has no row yet, so sign-off does not run it.
 
 The project uses the IHP SG13G2 kit installed under `$PDK_ROOT` (`/opt/pdk/ihp-sg13g2`) and the `signoff` command installed on the machine's path.
 
