@@ -740,6 +740,33 @@ in the comparator deck because the top plates sit at about 0.82 V at
 ss_cold. Wider strobe spacing or a higher input common mode is the next
 step, and the ramp at ss_cold stays open.
 
+Coarse fold late at ss_cold
+---------------------------
+
+In the CI run of 78302df the wake bench at ss_cold gave code 40 for a DC
+input at the centre of code 32, before power-down and from the second
+conversion after release, while the first conversion after release gave
+32. A six-period deck with that input and the run's trim codes
+(schematic, Gear, reltol 1e-3, KLU) shows why. At tt the top plates make
+the coarse move at 4.3 to 4.5 ns into the period and cf settles at
+-230 mV by 4.7 ns, 0.2 ns before the coarse flash strobe at 4.9 ns. At
+ss_cold the move comes at 5.0 to 5.1 ns and cf settles at -197 mV only at
+5.3 to 5.6 ns, so at the strobe cf still holds its reset level (0.2 mV)
+and c0 decides high: m = 1 and the code is 8 too high. The coarse sign
+sees only 8.4 mV there, and a small input makes it decide slowly; the
+sequencer and the DAC drivers add their own delay (seq_decision_delay).
+The 1.7 ns spacing of review row 25 would not cover this case at
+ss_cold, which needed about 2.2 ns from the coarse sign's strobe.
+
+Only small inputs make the coarse sign slow, and for them the right
+coarse count is 0. So one fix keeps the spacing: the coarse flash inputs
+would rest, before the fold closes, at the level that stands for a zero
+input, about -A_C VDD/4 differential (cf_p reset to a tap near 0.8 VDD
+instead of VDD), and a late fold would then give m = 0. The same holds
+for the fine flash inputs and the fine sign. This changes the flash-input
+resets, so it needs the review of a changed plan first. The wake row at
+ss_cold and the ramp at ss_cold stay open.
+
 Decision at a trip point
 ------------------------
 
