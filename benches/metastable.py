@@ -19,6 +19,10 @@ MID_CODE = 16
 # read after the fine flash has decided and before the strobes fall
 READ = 9.8e-9
 
+# A bisection to microvolts needs a tighter tolerance than the converter benches. At reltol 1e-3 the
+# decisions of c0 at ss_cold were not monotonic over levels 0.07 mV apart.
+TRAN_OPTIONS = ".option reltol=1e-4 rshunt=1e12 klu"
+
 
 def measures(periods):
     found = bench.code_measures(1, periods - 2)
@@ -44,6 +48,7 @@ def decision(corner, values, index):
 
 
 def main():
+    bench.TRAN_OPTIONS = TRAN_OPTIONS
     corner = bench.Corner()
     low, high = BRACKET_LSB
 

@@ -758,14 +758,16 @@ sequencer and the DAC drivers add their own delay (seq_decision_delay).
 The 1.7 ns spacing of review row 25 would not cover this case at
 ss_cold, which needed about 2.2 ns from the coarse sign's strobe.
 
-Only small inputs make the coarse sign slow, and for them the right
-coarse count is 0. So one fix keeps the spacing: the coarse flash inputs
-would rest, before the fold closes, at the level that stands for a zero
-input, about -A_C VDD/4 differential (cf_p reset to a tap near 0.8 VDD
-instead of VDD), and a late fold would then give m = 0. The same holds
-for the fine flash inputs and the fine sign. This changes the flash-input
-resets, so it needs the review of a changed plan first. The wake row at
-ss_cold and the ramp at ss_cold stay open.
+We proposed to rest each flash input pair, before its fold closes, at
+the level that a zero input gives after the fold (cf_p reset to a tap
+near 0.8 VDD instead of VDD), so that a late fold would give the count of
+a small input. The review of that change (design review rows R1 to R3)
+showed that the coarse rest charge flips sign through the fine fold and
+would lose 24 codes, and that a late fold also hits inputs that are not
+small, because a latch's delay falls only with the logarithm of its
+input. The change was dropped. The fix is timing, in the path from the
+coarse sign to the fold or in the strobe interval, and the wake row and
+the ramp at ss_cold stay open.
 
 Decision at a trip point
 ------------------------

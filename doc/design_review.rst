@@ -14,7 +14,11 @@ resized comparator, the moved trim taps and the logic built from gate
 cells. Each of those reviews had only the requirements and the plan. Rows
 C1 to C12 come from the review of the first circuit, C13 and C14 from the
 run of the blocks at the crossings, and C15 and C16 from the extraction of
-the drawn comparator array.
+the drawn comparator array. Rows R1 to R3 come from the review of a
+proposed rest level for the flash inputs (each positive flash input reset
+below VDD to the level that a zero input gives after its fold), which
+worked cases on paper from the requirements and the plan alone. The
+change was dropped.
 
 .. list-table::
    :header-rows: 1
@@ -355,3 +359,18 @@ the drawn comparator array.
      - blocks the trim rows
      - Fixed with mirror-image devices, tracks and spines. About +6 mV at tt and +15 mV at ff_hot of wiring offset is left.
      - trimspan_coverage in signoff/cmp_array.toml
+   * - R1
+     - The coarse rest charge (55 fF at about -A_C VDD/4) shares with the top plates when the coarse fold closes, about -1.66 LSB input-referred. The coarse flash sees the same shift for either fold direction, but the fine fold flips it, so a fine comparator trimmed in one fold direction is 3.3 LSB (42 mV at 1.2 V) off in the other. With the straight fold calibrated, every negative residue gives f = 3, 24 codes are lost, and SNDR falls to about 24.5 dB.
+     - blocks SNDR and the ramp
+     - Change dropped. No rest level may put charge ahead of the fine fold.
+     - paper case only (the change was not built)
+   * - R2
+     - A latch's delay falls only with the logarithm of its input. From the plan's 0.8 ns at 1 mV, an input at +8.5 LSB gives the coarse sign 17 times the input of the failing case at +0.5 LSB and saves at most 0.32 ns against an overrun of 0.4 to 0.7 ns. The fold is still late, the rest level gives m = 0 where m = 1 is right, and code 40 reads 39. The fine sign fails the same way near +2.5 LSB (code 34 reads 35).
+     - blocks the ramp at ss_cold
+     - Change dropped. The fix is timing: a sign-to-fold path that lands before the next strobe at ss_cold, or a wider strobe interval.
+     - wake and ramp at ss_cold (pending)
+   * - R3
+     - A fine rest level of -A_F VDD/32 leaves f0, trimmed to -1.19 LSB A_F, 9.3 mV of margin at 1.08 V, while the fine flash inputs float on 55 fF during a late fold and f1 and f2 kick them back first.
+     - costs margin
+     - Change dropped with R1 and R2. A rest of -A_F VDD/16 would have left 32 mV.
+     - paper case only
