@@ -785,7 +785,21 @@ its pass node) the input was held within 11 uV of the trip point at
 4.86 LSB. Both periods
 gave codes within 1 LSB of their neighbours (38 and 37, between 37 and
 40), the rails of c0 read 0 and 1.2 V, and no DAC group was at mid-rail.
-At ss_cold the bisection reached a bracket of 80 uV at 6.87 LSB (after
-the tap change) before it was stopped to give the cores to a CI run, so
-the decision at ss_cold is not recorded yet.
+At ss_cold the first attempt reached a bracket of 80 uV at 6.87 LSB
+(after the tap change) before it was stopped to give the cores to a CI
+run. A second attempt on the circuit of 78302df stopped in its third
+round, because the decisions of c0 over eight levels 0.07 mV apart were
+not monotonic (0, 1, 0, 0, 1, 1, 1, 1). With reltol 1e-4 the same eight
+levels all decided low, and the bisection found the trip point 0.12 LSB
+(about 2 mV) higher than at reltol 1e-3. So the converter decks' reltol
+of 1e-3 resolves a decision near a trip point only to a few tenths of a
+millivolt and places it up to 2 mV off at ss_cold. The bench now runs at
+reltol 1e-4. Its third attempt (``make metastable CORNER=ss_cold``, 78302df
+circuit and ba0527c bench, schematic) held the input within 10 uV of the
+trip point at 7.64 LSB. Both periods gave codes within 1 LSB of their
+neighbours (35 between 35 and 41, then 41 between 35 and 41), the rails
+of c0 read 0 and 1.08 V, and no DAC group was at mid-rail. The
+neighbours half an LSB either side are six codes apart, which is the
+converter's error at ss_cold around the coarse boundary (codes 36 to 39
+are missing from the ramp there), not a metastable decision.
 

@@ -322,8 +322,8 @@ change was dropped.
    * - C9
      - A decision near the trip point left a rail at mid-supply.
      - blocks SNDR
-     - Output buffers fed from the other latch output, short latch devices. A 1 mV decision takes 0.62 ns at tt and 0.91 ns at ss_cold. A converter held within 11 uV of the trip point of c0 at tt gave codes within 1 LSB of its neighbours and no DAC group at mid-rail; the same deck at ss_cold is not finished.
-     - benches/cmp_decision.sp (comparator_decision pending), make metastable (design notes, metastability_record pending at ss_cold)
+     - Output buffers fed from the other latch output, short latch devices. A 1 mV decision takes 0.62 ns at tt and 0.91 ns at ss_cold. A converter held within 11 uV of the trip point of c0 at tt, and within 10 uV at ss_cold, gave codes within 1 LSB of its neighbours and no DAC group at mid-rail.
+     - benches/cmp_decision.sp (comparator_decision pending), make metastable at tt and ss_cold (design notes)
    * - C10
      - The planted trim fault does not run in CI.
      - hides a failure

@@ -42,7 +42,7 @@ The converter figures are from the schematic, in the sign-off run of `.ci/run` o
 | trim-path gate error after a code step, first and second strobe (own rows, 0.12 and 0.1) | | 0.94, 1.65, 0.68 and 0.09, 0.30, 0.04 of a code, unmet | tt, ss_cold, ff_hot | CI run |
 | CPU time a conversion (adc_core about 1285 MOS devices) | 15 s or less at tt (project aim) | 15.4 to 18.3 s at tt (wake, ramp, sndr), 14.0 to 18.2 s at the other corners, with the eight cores loaded about four times over | every corner | CI run |
 
-The drawn comparator array (`layout/cmp_array.tcl`, 7432 um2) is clean in the KLayout and Magic DRC decks, matches its schematic in netgen, and its planted crossed-finger fault is caught by LVS. Its latch outputs carry about 23 fF of wiring, so the extracted trim covers less than the schematic, and the array is not yet put back into the converter. The crossings of supply, temperature and passives are recorded on the [crossings page](doc/crossings.rst) from the run of 88a1fc8, with nine misses in four blocks. A converter held at the trip point of c0 gave codes within 1 LSB of its neighbours at tt (design notes). The design notes give the causes, and everything that is unmet or not built yet is listed in `signoff/pending` with its reason.
+The drawn comparator array (`layout/cmp_array.tcl`, 7432 um2) is clean in the KLayout and Magic DRC decks, matches its schematic in netgen, and its planted crossed-finger fault is caught by LVS. Its latch outputs carry about 23 fF of wiring, so the extracted trim covers less than the schematic, and the array is not yet put back into the converter. The crossings of supply, temperature and passives are recorded on the [crossings page](doc/crossings.rst) from the run of 88a1fc8, with nine misses in four blocks. A converter held at the trip point of c0 gave codes within 1 LSB of its neighbours at tt and at ss_cold (design notes). The design notes give the causes, and everything that is unmet or not built yet is listed in `signoff/pending` with its reason.
 
 ## Running it
 
