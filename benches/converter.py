@@ -224,7 +224,6 @@ def deck(corner, input_lines, periods, mode_lines, pd_lines=None, extra=None, me
     stop = period_start(periods) + 2.5e-9
     probes = sorted({f"v(xadc.{net})" for pair in INPUT_OF for net in pair})
     saved = [f"v(d{b})" for b in range(6)] + [f"v(dec{k})" for k in range(8)] + probes
-    saved += [f"v(tr{k}_{b})" for k in range(8) for b in range(TRIM_BITS)]
     lines += [TRAN_OPTIONS, ".save " + " ".join(saved) + " i(vdda) i(vddd)"]
     if not control:
         return "\n".join(lines + [".end"]) + "\n"
@@ -235,17 +234,34 @@ def deck(corner, input_lines, periods, mode_lines, pd_lines=None, extra=None, me
     return "\n".join(lines) + "\n"
 
 
+def run_folder(corner, tag, text):
+    folder = os.path.join(corner.folder, tag)
+    os.makedirs(folder, exist_ok=True)
+    spiceinit = os.path.join(corner.folder, ".spiceinit")
+    if os.path.exists(spiceinit):
+        shutil.copy(spiceinit, folder)
+    with open(os.path.join(folder, "bench.sp"), "w") as handle:
+        handle.write(text)
+    return folder
+
+
+def measured(log, measures, tag):
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^(\w+)\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    missing = [name for name, _ in measures if name not in values]
+    if missing:
+        raise SimulationError(f"{tag}: measures {missing[:3]} gave no value; see {tag}/bench.log")
+    return values
+
+
 class Run:
     def __init__(self, corner, tag, text, measures):
         self.tag = tag
         self.measures = measures
-        self.folder = os.path.join(corner.folder, tag)
-        os.makedirs(self.folder, exist_ok=True)
-        spiceinit = os.path.join(corner.folder, ".spiceinit")
-        if os.path.exists(spiceinit):
-            shutil.copy(spiceinit, self.folder)
-        with open(os.path.join(self.folder, "bench.sp"), "w") as handle:
-            handle.write(text)
+        self.folder = run_folder(corner, tag, text)
         self.log = open(os.path.join(self.folder, "bench.log"), "w")
         self.process = subprocess.Popen(["ngspice", "-b", "bench.sp"], cwd=self.folder,
                                         stdout=self.log, stderr=subprocess.STDOUT)
@@ -260,15 +276,7 @@ class Run:
                   or ("meas" in line and "failed" in line)]
         if code != 0 or failed:
             raise SimulationError(f"ngspice failed in {self.tag}: {failed[:1]}; see {self.tag}/bench.log")
-        values = {}
-        for line in log.splitlines():
-            match = re.match(r"^(\w+)\s+=\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)", line)
-            if match:
-                values[match.group(1)] = float(match.group(2))
-        missing = [name for name, _ in self.measures if name not in values]
-        if missing:
-            raise SimulationError(f"{self.tag}: measures {missing[:3]} gave no value; see {self.tag}/bench.log")
-        return values
+        return measured(log, self.measures, self.tag)
 
 
 def cpu_seconds():
@@ -323,14 +331,9 @@ def power_mw(corner, values):
 # TRIM SEARCH RUN
 
 def search(corner):
-    folder = os.path.join(corner.folder, "search")
-    os.makedirs(folder, exist_ok=True)
-    spiceinit = os.path.join(corner.folder, ".spiceinit")
-    if os.path.exists(spiceinit):
-        shutil.copy(spiceinit, folder)
+    text = deck(corner, dc_input(corner, 0.0), CAL_PERIODS, search_pins(corner), control=False)
+    folder = run_folder(corner, "search", text)
     last = CAL_STEPS - 1
-    with open(os.path.join(folder, "bench.sp"), "w") as handle:
-        handle.write(deck(corner, dc_input(corner, 0.0), CAL_PERIODS, search_pins(corner), control=False))
 
     owners = {step: [(k, TRIM_BITS - 1 - step % TRIM_BITS) for k in range(8) if STATE_OF[k] == step // TRIM_BITS]
               for step in range(CAL_STEPS)}
@@ -365,12 +368,7 @@ def search(corner):
         text = spice("\n".join(f"meas tran {name} {expression}" for name, expression in measures))
     finally:
         spice.close()
-    values = {}
-    for name, _ in measures:
-        match = re.search(rf"(?m)^{name}\s+=\s+(\S+)", text)
-        if not match:
-            raise SimulationError(f"search: measure {name} gave no value; see search/bench.log")
-        values[name] = float(match.group(1))
+    values = measured(text, measures, "search")
 
     for k, name in enumerate(COMPARATORS):
         print(f"trim_code_{name} = {codes[k]}")
