@@ -302,7 +302,7 @@ change was dropped.
    * - C5
      - adc_core over 1000 MOS devices and about 28 CPU seconds a conversion.
      - sets CI time
-     - Open at 1285 devices: seq and enc are now gate cells under hand-written subcircuits, at 248 and 104 devices, and the tap selectors hold 496. Trapezoidal integration stays out (a code changed at ff_hot, 3.1 mV at one strobe at ss_cold). KLU is used since rshunt let it find the ss_cold operating point, with the strobe inputs of the sparse solver within 2 uV at every corner. The decks' reltol of 1e-3 places c0's trip point at ss_cold about 2 mV from where reltol 1e-4 places it (design note "Decision at a trip point"), an accuracy the converter rows accept for now. The trim search runs without digital code models, which halved its CPU time a period, and the trim bench's mismatch samples measure only the end codes that their rows judge (design note "CI past its 120 minutes"). In the CI run of 78302df: 15.4 to 18.3 CPU seconds a conversion at tt (against 15), 14.0 to 18.2 at the other corners, and about 52 minutes of CI wall time on eight cores (sign-off 3078 s).
+     - Open at 1285 devices: seq and enc are now gate cells under hand-written subcircuits, at 248 and 104 devices, and the tap selectors hold 496. Trapezoidal integration stays out (a code changed at ff_hot, 3.1 mV at one strobe at ss_cold). KLU is used since rshunt let it find the ss_cold operating point, with the strobe inputs of the sparse solver within 2 uV at every corner. The decks' reltol of 1e-3 places c0's trip point at ss_cold about 2 mV from where reltol 1e-4 places it (design note "Decision at a trip point"), an accuracy the converter rows accept for now. The trim search runs without digital code models, which halved its CPU time a period, and the trim bench's mismatch samples measure only the end codes that their rows judge (design note "CI past its 120 minutes"). In the CI run of 78302df: 15.4 to 18.3 CPU seconds a conversion at tt (against 15), 14.0 to 18.2 at the other corners, and about 52 minutes of CI wall time on eight cores (sign-off 3078 s); the run of 804103b gave the same figures in about 62 minutes (sign-off 3707 s).
      - every converter bench prints cpu_s_per_conversion; .ci/run prints the sign-off wall time
    * - C6
      - No estimated wire loads above the leaf cells.

@@ -70,7 +70,7 @@ Other targets, outside CI:
 | `make metastable CORNER=tt` | a converter held at the trip point of c0 by bisection of its DC input, with the codes half an LSB either side and any DAC group left at mid-rail |
 | `make crossings` | each block's shortest bench at the five crossings of supply, temperature and passives, two ngspice processes at a time, about 70 minutes; writes `doc/crossings.rst` and fails on any miss |
 
-The CI run of 78302df took about 52 minutes of wall time on eight cores (sign-off 3078 s, of which the converter's configuration 2868 s for its rows and 159 s for the planted crossed-tap fault), within the project's 60-minute aim and still over the specification's 30-minute aim. Each converter bench simulates about 1285 MOS devices, first for a trim search of 50 calibration periods (about 1100 CPU seconds, in ngspice's pipe mode) and then for its record in eight parallel segments. Four of them (one sndr and three ramps) run beside three wake runs, eleven trim runs, the trim-path bench and the planted crossed-tap fault on it, so the record segments load the eight cores about four times over. The trim bench's eight mismatch samples measure only the end codes, which their rows judge. The kickback bench has no row yet, so sign-off does not run it.
+The CI run of 78302df took about 52 minutes of wall time on eight cores (sign-off 3078 s, of which the converter's configuration 2868 s for its rows and 159 s for the planted crossed-tap fault), within the project's 60-minute aim and still over the specification's 30-minute aim. A second run, of 804103b (the same circuit and benches after a tidy-up of the converter bench's code), gave the same figures and took about 62 minutes (sign-off 3707 s), so the machine's own speed moves the wall time by about a fifth and the 60-minute aim is not held with margin. Each converter bench simulates about 1285 MOS devices, first for a trim search of 50 calibration periods (about 1100 CPU seconds, in ngspice's pipe mode) and then for its record in eight parallel segments. Four of them (one sndr and three ramps) run beside three wake runs, eleven trim runs, the trim-path bench and the planted crossed-tap fault on it, so the record segments load the eight cores about four times over. The trim bench's eight mismatch samples measure only the end codes, which their rows judge. The kickback bench has no row yet, so sign-off does not run it.
 
 The project uses the IHP SG13G2 kit installed under `$PDK_ROOT` (`/opt/pdk/ihp-sg13g2`) and the `signoff` command installed on the machine's path.
 
