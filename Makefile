@@ -4,14 +4,14 @@ PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 GATES := inv_1 inv_2 inv_4 inv_8 inv_32 nand2_1 nand2_2 nand2_4 nand2_6 nand3_4 nor2_1 nor2_2 nor2_8 nor3_1 aoi21_2 aoi21_4 aoi22_2 aoi22_4 oai21_2 oai21_4 oai211_4 tinv_1 tiehi tg_1
-CELLS := cmp tapsel5 trim_ladder fine_ladder bootsw foldsw dac_driver cdac $(GATES)
+CELLS := cmp railbuf delay tapsel5 trim_ladder fine_ladder bootsw foldsw dac_driver cdac $(GATES)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/adc.toml
 CORNER ?= tt
 # mismatch samples of a bench run, 0 for the corner alone
 SAMPLES ?= 0
 
-.PHONY: all netlists header bench test signoff clean check draw metastable crossings layout plot
+.PHONY: all netlists header bench test signoff clean check draw metastable budget crossings layout plot
 
 all: netlists header
 
@@ -81,15 +81,26 @@ check: netlists header
 	cd build/check/$(CORNER) && ngspice -b $(abspath benches/$(DECK).sp) > $(DECK).log 2>&1
 	grep -E '^[a-z_0-9.]+ = ' build/check/$(CORNER)/$(DECK).log
 
-# Converter held at the trip point of c0, at mid trim codes, outside CI
+# Converter held at the trip point of one comparator (cs, c0 or fs), at mid trim codes, outside CI
+COMPARATOR ?= c0
 metastable: netlists header build/dev/cells.spice
-	mkdir -p build/metastable/$(CORNER)
-	cp build/dev/.spiceinit build/metastable/$(CORNER)/
+	mkdir -p build/metastable/$(CORNER)_$(COMPARATOR)
+	cp build/dev/.spiceinit build/metastable/$(CORNER)_$(COMPARATOR)/
 	vdd=$$(sed -n 's/^\.param vdd=\([0-9.]*\).*/\1/p' build/dev/header_$(CORNER).spice); \
-	SIGNOFF_DIR=$(abspath build/metastable/$(CORNER)) SIGNOFF_HEADER=$(abspath build/dev/header_$(CORNER).spice) \
+	SIGNOFF_DIR=$(abspath build/metastable/$(CORNER)_$(COMPARATOR)) SIGNOFF_HEADER=$(abspath build/dev/header_$(CORNER).spice) \
 	SIGNOFF_NETLIST=$(abspath build/dev/cells.spice) SIGNOFF_VDD=$$vdd SIGNOFF_CORNER=$(CORNER) \
-	python3 benches/metastable.py > build/metastable/$(CORNER)/metastable.log
-	cat build/metastable/$(CORNER)/metastable.log
+	python3 benches/metastable.py $(COMPARATOR) > build/metastable/$(CORNER)_$(COMPARATOR)/metastable.log
+	cat build/metastable/$(CORNER)_$(COMPARATOR)/metastable.log
+
+# Timing budget of every strobe interval on the converter at one corner, after its own trim search, outside CI
+budget: netlists header build/dev/cells.spice
+	mkdir -p build/budget/$(CORNER)
+	cp build/dev/.spiceinit build/budget/$(CORNER)/
+	vdd=$$(sed -n 's/^\.param vdd=\([0-9.]*\).*/\1/p' build/dev/header_$(CORNER).spice); \
+	SIGNOFF_DIR=$(abspath build/budget/$(CORNER)) SIGNOFF_HEADER=$(abspath build/dev/header_$(CORNER).spice) \
+	SIGNOFF_NETLIST=$(abspath build/dev/cells.spice) SIGNOFF_VDD=$$vdd SIGNOFF_CORNER=$(CORNER) \
+	python3 benches/budget.py > build/budget/$(CORNER)/budget.log
+	cat build/budget/$(CORNER)/budget.log
 
 # Shortest bench of every block at the crossings, outside CI, two ngspice processes at a time.
 # The report writes doc/crossings.rst and build/crossings/summary.csv, and fails on any miss.

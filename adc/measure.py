@@ -1,20 +1,33 @@
 import math
+import numbers
 
 import numpy as np
 
 BITS = 6
 CODES = 1 << BITS
+ABSORBED_A = 1e-6  # current into a supply source allowed for rounding
+WAKE_BEFORE = 3
+WAKE_AFTER = 10
 
 
 class RecordError(ValueError):
     """A record that is missing, truncated or garbled."""
 
 
-def as_codes(values, length):
-    """Return the record as integer codes, or raise RecordError."""
-    record = np.asarray(values, dtype=float)
-    if record.ndim != 1 or record.size != length:
-        raise RecordError(f"record holds {record.size} values, {length} expected")
+def as_numbers(values):
+    """Return the record as a one-dimensional array of floats, or raise RecordError."""
+    try:
+        record = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise RecordError(f"record does not read as numbers: {error}") from None
+    if record.ndim != 1:
+        raise RecordError(f"record of shape {record.shape}, one dimension expected")
+    return record
+
+
+def code_array(values):
+    """Return a record of any length as integer codes, or raise RecordError."""
+    record = as_numbers(values)
     if not np.all(np.isfinite(record)):
         raise RecordError("record holds a value that is not a number")
     if np.any(record != np.round(record)) or np.any(record < 0) or np.any(record >= CODES):
@@ -22,10 +35,18 @@ def as_codes(values, length):
     return record.astype(int)
 
 
+def as_codes(values, length):
+    """Return the record as integer codes, or raise RecordError."""
+    codes = code_array(values)
+    if codes.size != length:
+        raise RecordError(f"record holds {codes.size} codes, {length} expected")
+    return codes
+
+
 def sndr_db(record, cycles, length=128):
     """SNDR of a coherently sampled sine: power in the signal bin over all other bins but DC."""
-    signal = np.asarray(record, dtype=float)
-    if signal.ndim != 1 or signal.size != length:
+    signal = as_numbers(record)
+    if signal.size != length:
         raise RecordError(f"record holds {signal.size} values, {length} expected")
     if not np.all(np.isfinite(signal)):
         raise RecordError("record holds a value that is not a number")
@@ -64,4 +85,49 @@ def ramp_figures(record, length, first_lsb=-1.0, last_lsb=65.0):
         "reversals": int(np.count_nonzero(np.diff(codes) < 0)),
         "min_width_lsb": float(counts[1:CODES - 1].min() * pitch),
         "pitch_lsb": float(pitch),
+    }
+
+
+def supply_power_mw(iavg_a, iavg_d, vdd, vddd):
+    """Power drawn from the analog (vdda) and digital (vddd) supplies, in mW.
+
+    The currents are the averages that ngspice reports for the two sources, so
+    a source that delivers current reads negative.
+    """
+    values = {"iavg_a": iavg_a, "iavg_d": iavg_d, "vdd": vdd, "vddd": vddd}
+    for name, value in values.items():
+        if not isinstance(value, numbers.Real) or isinstance(value, bool) or not math.isfinite(value):
+            raise RecordError(f"{name} is {value!r}, not a number")
+    for name in ("vdd", "vddd"):
+        if values[name] <= 0.0:
+            raise RecordError(f"{name} is {values[name]} V, a positive supply expected")
+    for name in ("iavg_a", "iavg_d"):
+        if values[name] > ABSORBED_A:
+            raise RecordError(f"{name} is {values[name]:.3e} A, current into its supply source")
+    return -(iavg_a * vdd + iavg_d * vddd) * 1e3
+
+
+def wake_figures(before, after, centre=CODES // 2):
+    """Codes around power-down against the steady code of the same DC input.
+
+    before holds the codes of the last conversions ahead of power-down, after
+    those of every conversion sampled from 50 ns to at least 150 ns after its
+    release. When the codes before power-down disagree there is no steady code,
+    so steady_code is -1, steady_distance is taken from the last conversion
+    before power-down and every code after release counts as wrong.
+    """
+    steady = code_array(before)
+    woken = code_array(after)
+    if steady.size < WAKE_BEFORE:
+        raise RecordError(f"{steady.size} conversions before power-down, at least {WAKE_BEFORE} expected")
+    if woken.size < WAKE_AFTER:
+        raise RecordError(f"{woken.size} conversions after release, at least {WAKE_AFTER} expected")
+
+    agrees = bool(np.all(steady == steady[-1]))
+    code = int(steady[-1])
+    return {
+        "steady_code": code if agrees else -1,
+        "steady_agrees": int(agrees),
+        "steady_distance": code - centre,
+        "wrong_codes": int(np.count_nonzero(woken != code)) if agrees else int(woken.size),
     }

@@ -8,7 +8,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from adc.measure import RecordError, as_codes, ramp_figures, sndr_db  # noqa: E402
+from adc.measure import RecordError, as_codes, ramp_figures, sndr_db, supply_power_mw, wake_figures  # noqa: E402
 from trim import BenchError, Spice, read  # noqa: E402  (benches/trim.py)
 
 ROOT = os.getcwd()
@@ -19,8 +19,8 @@ PERIOD = 10e-9
 START = 2e-9
 EDGE = 50e-12
 SOURCE_OHMS = 50
-TRACK = 2.5e-9
-STROBES = {"clk_cs": 3.3e-9, "clk_cf": 4.9e-9, "clk_fs": 6.5e-9, "clk_ff": 8.1e-9}
+TRACK = 2.0e-9
+STROBES = {"clk_cs": 2.7e-9, "clk_cf": 4.6e-9, "clk_fs": 6.7e-9, "clk_ff": 8.7e-9}
 STROBE_FALL = 10.5e-9
 STEP = 40e-12
 
@@ -130,18 +130,26 @@ def dc_input(corner, lsb_from_zero):
 # TRIM SEARCH
 
 # The search runs in the bench, outside the IP, as the calibration logic would: HOLD calibration periods a step, the
-# five states in order, bit 4 down to bit 0. ngspice runs in pipe mode and stops at the rising clk_s that ends each
+# five states in order, bit 4 down to bit 0. ngspice runs in pipe mode and stops at the falling clk_ff that ends each
 # step, where a trial bit is cleared if its comparator decided low, because a higher code raises the trip point.
 # The deck holds no digital code models: their event handling doubled the time points of every period.
 
-# A code or mode pin moves this long after clk_s starts to rise, as a flip-flop clocked by it would.
+# The logic samples dec and moves its pins on the falling edge of clk_ff, 0.5 ns into the next period. A fine
+# flash decision held back by the strobes before it can arrive after the rising clk_s, and the rails hold until
+# about 0.5 ns after the strobes fall.
+SAMPLE = STROBE_FALL - PERIOD
+# A code or mode pin moves this long after that edge, as a flip-flop clocked by it would.
 LATCH = 35e-12
-# The decisions are read this long before that rising edge, when the last strobe has long decided.
+# The decisions are read this long before that edge.
 READ_AHEAD = 20e-12
 
 
+def pin_edge(period):
+    return period_start(period) + SAMPLE
+
+
 def step_end(step):
-    return period_start(HOLD * step + HOLD)
+    return pin_edge(HOLD * step + HOLD)
 
 
 def rise_at(name, when):
@@ -153,14 +161,14 @@ def search_pins(corner):
     lines = []
 
     # mode pins, a fixed schedule: cal until the last step ends, and thr2 to thr0 the number of the state
-    fall = period_start(CAL_PERIODS) + LATCH
+    fall = pin_edge(CAL_PERIODS) + LATCH
     lines.append(f"vcal cal_src 0 pwl(0 {high} {fall:.4e} {high} {fall + EDGE:.4e} 0)")
     for bit in range(3):
         points = ["0 0"]
         for state in range(1, STATES):
             was, now = (state - 1) >> bit & 1, state >> bit & 1
             if was != now:
-                when = period_start(HOLD * TRIM_BITS * state) + LATCH
+                when = pin_edge(HOLD * TRIM_BITS * state) + LATCH
                 points += [f"{when:.4e} {was * high}", f"{when + EDGE:.4e} {now * high}"]
         lines.append(f"vthr{bit} thr{bit}_src 0 pwl({' '.join(points)})")
     for pin in ("cal", "thr0", "thr1", "thr2"):
@@ -171,7 +179,7 @@ def search_pins(corner):
         for bit in range(TRIM_BITS):
             step = TRIM_BITS * STATE_OF[k] + TRIM_BITS - 1 - bit
             name = f"{k}_{bit}"
-            lines += [rise_at(f"trial{name}", period_start(HOLD * step) + LATCH),
+            lines += [rise_at(f"trial{name}", pin_edge(HOLD * step) + LATCH),
                       rise_at(f"end{name}", step_end(step) + LATCH),
                       f"vclear{name} clear{name} 0 dc 0",
                       f"btr{name} tr{name} 0 v={high}*v(trial{name})*(1-v(clear{name})*v(end{name}))",
@@ -222,7 +230,8 @@ def deck(corner, input_lines, periods, mode_lines, pd_lines=None, extra=None, me
 
     # the code of the last conversion is read 2 ns into the period after it
     stop = period_start(periods) + 2.5e-9
-    probes = sorted({f"v(xadc.{net})" for pair in INPUT_OF for net in pair})
+    probes = sorted({f"v(xadc.{net})" for pair in INPUT_OF for net in pair} |
+                    {f"v(xadc.sk{name[3:]})" for name in STROBES})
     saved = [f"v(d{b})" for b in range(6)] + [f"v(dec{k})" for k in range(8)] + probes
     lines += [TRAN_OPTIONS, ".save " + " ".join(saved) + " i(vdda) i(vddd)"]
     if not control:
@@ -325,7 +334,7 @@ def power_measures(first, last):
 
 
 def power_mw(corner, values):
-    return -(values["iavg_a"] * corner.vdd + values["iavg_d"] * corner.vddd) * 1e3
+    return supply_power_mw(values["iavg_a"], values["iavg_d"], corner.vdd, corner.vddd)
 
 
 # TRIM SEARCH RUN
@@ -360,11 +369,13 @@ def search(corner):
             spice("\n".join(commands + ["resume"]))
 
         measures = common_mode_measures("cal", 0)
+        # each comparator's input where its own gated strobe crosses half the supply
         for k in range(8):
-            when = period_start(HOLD * TRIM_BITS * STATE_OF[k] + 1) + STROBES[STROBE_OF[k]]
+            after = period_start(HOLD * TRIM_BITS * STATE_OF[k] + 1)
+            strobe = f"v(xadc.sk{STROBE_OF[k][3:]})={corner.vddd / 2:.4f} rise=1 from={after:.4e}"
             plus, minus = INPUT_OF[k]
-            measures += [(f"tp{k}", f"find v(xadc.{plus}) at={when:.4e}"),
-                         (f"tn{k}", f"find v(xadc.{minus}) at={when:.4e}")]
+            measures += [(f"tp{k}", f"find v(xadc.{plus}) when {strobe}"),
+                         (f"tn{k}", f"find v(xadc.{minus}) when {strobe}")]
         text = spice("\n".join(f"meas tran {name} {expression}" for name, expression in measures))
     finally:
         spice.close()
@@ -436,26 +447,39 @@ def sleep_forcing(corner, start, stop):
 def run_wake(corner):
     codes = search(corner)
     started = cpu_seconds()
-    awake, asleep, checked = 3, 6, 4
+
+    # The steady code comes from three conversions that are registered well before pd rises. The
+    # conversion registered at the edge where pd rises races the power-down gate, so it is not read.
+    awake, steady_reads, asleep = 5, 3, 6
     pd_rise = period_start(awake)
     release = pd_rise + asleep * PERIOD
     first_checked = int(np.ceil((release + 50e-9 - sample_time(0)) / PERIOD))
-    periods = first_checked + checked
+    last_checked = int(np.ceil((release + 150e-9 - sample_time(0)) / PERIOD))
+    checked = last_checked - first_checked + 1
+    periods = last_checked + 1
     pd_lines = [f"vpd pd_src 0 pwl(0 0 {pd_rise:.4e} 0 {pd_rise + EDGE:.4e} {corner.vddd} "
                 f"{release:.4e} {corner.vddd} {release + EDGE:.4e} 0)",
                 f"rpd pd_src pd {SOURCE_OHMS}"]
     force = sleep_forcing(corner, pd_rise + 10e-9, release - 10e-9)
-    measures = code_measures(awake - 1, 1) + code_measures(first_checked, checked)
+    first_steady = awake - 1 - steady_reads
+    measures = code_measures(first_steady, steady_reads) + code_measures(first_checked, checked)
     text = deck(corner, dc_input(corner, 0.5), periods, trim_pins(corner, codes), pd_lines, force, measures)
     values = Run(corner, "wake", text, measures).values()
-    steady = read_codes(corner, values, awake - 1, 1)[0]
+    before = read_codes(corner, values, first_steady, steady_reads)
     after = read_codes(corner, values, first_checked, checked)
-    print(f"steady_code = {steady}")
+    figures = wake_figures(before, after)
+
+    for index, code in enumerate(before):
+        print(f"code_before_pd_{index} = {code}")
     for index, code in enumerate(after):
         print(f"code_after_release_{index} = {code}")
+    print(f"steady_code = {figures['steady_code']}")
+    print(f"steady_agrees = {figures['steady_agrees']}")
+    print(f"steady_distance_from_32 = {figures['steady_distance']}")
     print(f"first_checked_ns_after_release = {(sample_time(first_checked) - release) * 1e9:.2f}")
+    print(f"last_checked_ns_after_release = {(sample_time(last_checked) - release) * 1e9:.2f}")
     print(f"cpu_s_per_conversion = {(cpu_seconds() - started) / periods:.2f}")
-    print(f"wrong_codes = {sum(1 for code in after if code != steady)}")
+    print(f"wrong_codes = {figures['wrong_codes']}")
 
 
 def main():

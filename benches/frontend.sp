@@ -8,7 +8,7 @@
 .include ../../netlist/fine_ladder.spice
 .include ../../../spice/dac.spice
 
-.param fin=49e6 phase0=17.66 edge=50p
+.param fin=49e6 phase0=17.66 edge=50p track=2.0n
 .param hi={vdd} lo=0
 
 * SUPPLIES
@@ -27,10 +27,10 @@ rinp sinp inp 50
 rinn sinn inn 50
 
 * CLOCKS
-vsmp smp_s 0 pulse({hi} {lo} 2.5n {edge} {edge} {7.5n-edge} 10n)
-vsmpb smpb_s 0 pulse({lo} {hi} 2.5n {edge} {edge} {7.5n-edge} 10n)
-vboot en_s 0 pulse({hi} {lo} 2.5n {edge} {edge} {7.5n-edge} 10n)
-vrst rst_s 0 pulse({lo} {hi} 2.4n {edge} {edge} {7.6n-edge} 10n)
+vsmp smp_s 0 pulse({hi} {lo} {track} {edge} {edge} {10n-track-edge} 10n)
+vsmpb smpb_s 0 pulse({lo} {hi} {track} {edge} {edge} {10n-track-edge} 10n)
+vboot en_s 0 pulse({hi} {lo} {track} {edge} {edge} {10n-track-edge} 10n)
+vrst rst_s 0 pulse({lo} {hi} {track-0.1n} {edge} {edge} {10.1n-track-edge} 10n)
 vrstf rstf_s 0 pulse({lo} {hi} 3.4n {edge} {edge} {3.7n-edge} 10n)
 vfs fs_s 0 pulse({lo} {hi} 3.5n {edge} {edge} {3.5n-edge} 20n)
 vfc fc_s 0 pulse({lo} {hi} 13.5n {edge} {edge} {3.5n-edge} 20n)
@@ -187,7 +187,7 @@ foreach phase 17.66 146.3 171.3
   let k = 0
   while k < periods
     let t0 = (k + 1) * 10n
-    let t = t0 + 2.2n
+    let t = t0 + 1.7n
     let t_sample = 1e9
     meas tran t_sample when v(rst)=$&half cross=1 from=$&t
     let t = t0 + 3.45n

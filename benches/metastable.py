@@ -8,9 +8,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import converter as bench  # noqa: E402
 from adc.metastable import PLATES, flip_bracket, midrail_plates, within_one  # noqa: E402
 
-# c0 decides |V| against VDD/8, the boundary of codes 39 and 40
-COMPARATOR = 1
-BRACKET_LSB = (3.0, 13.0)
+# comparator index and the DC inputs, in LSB from zero, between which its decision flips: cs at
+# zero, c0 at VDD/8 (codes 39 and 40) and fs at the middle of the first coarse segment (codes 35 and 36)
+TARGETS = {"cs": (0, (-3.0, 3.0)), "c0": (1, (3.0, 13.0)), "fs": (4, (1.0, 7.0))}
+COMPARATOR, BRACKET_LSB = TARGETS[sys.argv[1] if len(sys.argv) > 1 else "c0"]
 LEVELS = 8
 ROUNDS = 5
 PERIODS = 4

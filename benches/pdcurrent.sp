@@ -11,15 +11,15 @@ vddd vddd 0 {vddd}
 vssa vssa 0 0
 
 * BENCH CLOCKS, RUNNING THROUGH POWER-DOWN
-vclk_s clk_s_src 0 pulse(0 {vddd} 2n 50p 50p 2.45n 10n)
+vclk_s clk_s_src 0 pulse(0 {vddd} 2n 50p 50p 1.95n 10n)
 rclk_s clk_s_src clk_s 50
-vclk_cs clk_cs_src 0 pulse(0 {vddd} 5.3n 50p 50p 7.15n 10n)
+vclk_cs clk_cs_src 0 pulse(0 {vddd} 4.7n 50p 50p 7.75n 10n)
 rclk_cs clk_cs_src clk_cs 50
-vclk_cf clk_cf_src 0 pulse(0 {vddd} 6.9n 50p 50p 5.55n 10n)
+vclk_cf clk_cf_src 0 pulse(0 {vddd} 6.6n 50p 50p 5.85n 10n)
 rclk_cf clk_cf_src clk_cf 50
-vclk_fs clk_fs_src 0 pulse(0 {vddd} 8.5n 50p 50p 3.95n 10n)
+vclk_fs clk_fs_src 0 pulse(0 {vddd} 8.7n 50p 50p 3.75n 10n)
 rclk_fs clk_fs_src clk_fs 50
-vclk_ff clk_ff_src 0 pulse(0 {vddd} 10.1n 50p 50p 2.35n 10n)
+vclk_ff clk_ff_src 0 pulse(0 {vddd} 10.7n 50p 50p 1.75n 10n)
 rclk_ff clk_ff_src clk_ff 50
 
 * MODE, INPUT AND TRIM (CODE 16)

@@ -21,8 +21,8 @@ rtref tref tref_load 1k
 ctref tref_load 0 {7*180f}
 
 * STROBE OF THE COARSE SIGN
-* A code changes as the strobe falls, so the refresh has the 2.8 ns reset of the earliest comparator.
-vstrobe strobe_s 0 pulse(0 {vdd} 3.3n {edge} {edge} 7.15n 10n)
+* A code changes as the strobe falls, so the refresh has the 2.2 ns reset of the earliest comparator.
+vstrobe strobe_s 0 pulse(0 {vdd} 2.7n {edge} {edge} 7.75n 10n)
 rstrobe strobe_s strobe 50
 
 * CODE
@@ -66,7 +66,7 @@ let dt = time[1] - time[0]
 let gate = vector(32)
 let k = 0
 while k < 32
-  let index = floor(((2 * k + 1) * 10e-9 + 3.3e-9) / dt + 0.5)
+  let index = floor(((2 * k + 1) * 10e-9 + 2.7e-9) / dt + 0.5)
   let gate[k] = v(xcmp.gt)[index]
   let k = k + 1
 end
@@ -98,7 +98,7 @@ let first_max = 0
 let second_max = 0
 let k = 1
 while k < 10
-  let start = 640e-9 + k * 30e-9 + 3.3e-9
+  let start = 640e-9 + k * 30e-9 + 2.7e-9
   let first = v(xcmp.gt)[floor(start / dt + 0.5)]
   let second = v(xcmp.gt)[floor((start + 10e-9) / dt + 0.5)]
   let last = v(xcmp.gt)[floor((start + 20e-9) / dt + 0.5)]

@@ -76,17 +76,18 @@ C {lab_pin.sym} 1340 -930 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1300 -900 0 0 {name=l42 lab=clk}
 C {lab_pin.sym} 1340 -870 0 1 {name=l43 lab=op}
 C {lab_pin.sym} 1340 -900 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -900 0 0 {name=MSXN l=0.3u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -900 0 0 {name=MSXN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 -930 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1860 -900 0 0 {name=l46 lab=clk}
 C {lab_pin.sym} 1900 -870 0 1 {name=l47 lab=xn}
 C {lab_pin.sym} 1900 -900 0 1 {name=l48 lab=vdd}
-T {integration node reset} 1920 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1100 0 0 {name=MSXP l=0.3u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {integration node reset, short and 0.5 um wide, so xn and its 20 fF of wiring are within 2 mV of vdd after the 2.2 ns reset at ss and 0 C} 1920 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1100 0 0 {name=MSXP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -1130 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 180 -1100 0 0 {name=l50 lab=clk}
 C {lab_pin.sym} 220 -1070 0 1 {name=l51 lab=xp}
 C {lab_pin.sym} 220 -1100 0 1 {name=l52 lab=vdd}
+T {same as MSXN, because any gap left between xn and xp at the strobe moves the trip point towards the last decision} 240 -1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -1100 0 0 {name=MCT l=0.5u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -1130 0 1 {name=l53 lab=op}
 C {lab_pin.sym} 740 -1100 0 0 {name=l54 lab=gt}

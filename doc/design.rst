@@ -69,9 +69,9 @@ A comparator resets while its strobe is low, with both decision rails
 ``v(inp) - v(inn)`` lies above the trip point and ``dn`` goes high
 otherwise. The rails hold until the strobe falls. A higher trim code
 raises the trip point, monotonically. ``dec[k]`` is ``dp`` of comparator k.
-It is valid from 1 ns after the strobe of comparator k rises until the
-strobe falls, and the trim search reads it at the rising edge of clk_s that
-ends the conversion.
+It is valid from its decision until the buffered rails reset, 0.55 to
+1.08 ns after the strobes fall, and the trim search samples it on the
+falling edge of clk_ff, 0.5 ns into the next period.
 
 The signal and reference pairs are 6 um / 0.25 um in two fingers and the
 NMOS latch pair is 10 um / 0.3 um. The first circuit had 3 um / 0.2 um
@@ -92,17 +92,88 @@ the period is 10 ns, and each period starts with clk_s rising.
 ======== ======== ======== ==================================================
 clock    rises    falls    function
 ======== ======== ======== ==================================================
-clk_s    0        2.5 ns   track while high; the code is registered on the rise
-clk_cs   3.3 ns   10.5 ns  coarse sign
-clk_cf   4.9 ns   10.5 ns  coarse flash
-clk_fs   6.5 ns   10.5 ns  fine sign
-clk_ff   8.1 ns   10.5 ns  fine flash
+clk_s    0        2.0 ns   track while high; the decisions are registered
+                           after the rise
+clk_cs   2.7 ns   10.5 ns  coarse sign
+clk_cf   4.6 ns   10.5 ns  coarse flash, held until the coarse sign is ready
+clk_fs   6.7 ns   10.5 ns  fine sign, held until the coarse flash is ready
+clk_ff   8.7 ns   10.5 ns  fine flash, held until the fine sign is ready
 ======== ======== ======== ==================================================
 
-The strobes fall 0.5 ns into the next period, so every decision is still
-held at the rising edge of clk_s that registers the code. The first strobe
-comes 0.8 ns after the end of track, which leaves time for the top plates to
-take the neutral pattern before the coarse sign decides.
+The intervals are unequal. The coarse sign interval (1.9 ns) carries the
+coarse fold and an 8-unit move, the coarse flash interval (2.1 ns) the
+residue move of up to 12 units, and the fine sign interval (2.0 ns) the
+fine fold and a one-unit move. The 0.7 ns from the end of track to the
+coarse sign covers the opening of the top-plate and input switches and the
+move of the bottom plates to the neutral pattern. Track at 2.0 ns settles
+a 49 MHz full-scale input within 0.1 LSB.
+
+The strobes fall 0.5 ns into the next period. Each comparator resets
+while its strobe is low, so the coarse sign has the shortest reset,
+2.2 ns. The buffered decision rails fall 0.55 ns (ff_hot) to 1.08 ns
+(ss_cold) after the strobes, and must be low before track ends, because
+the sequencer gates its moves with ck only while clk_s is high.
+
+Decision rails
+--------------
+
+Each decision rail leaves the comparator through a minimum output stage
+whose PMOS takes its source from the other latch output, so a rail rises
+only after the latch has decided and both rails stay low while it is
+undecided. The logic hangs up to 55 um of gate on one rail (dn of c1
+drives an 8x inverter, an AOI21, two OAI211 group gates, the encoder and
+the ready gate). Charged from the latch outputs through the output stage,
+that load added 0.3 to 0.5 ns to every decision at ss_cold.
+
+Each rail therefore has its own buffer (``railbuf``, two inverters on the
+logic supply) outside the comparator, so the latch outputs see the same
+load as before. The buffer is skewed for the deciding edge. The first
+inverter has a 1.5 um NMOS against a 0.5 um PMOS and trips early as the
+rail rises, and the second has a 6 um PMOS against a 1 um NMOS. The
+falling edge is slower and has the whole reset to complete.
+
+Ready-gated strobes
+-------------------
+
+The flashes tile the range without redundancy and each strobe fires once.
+A sign comparator that decides after its fold should have settled leaves
+the next flash reading its inputs at the reset level, which gives a coarse
+count of 1 or 2 for an input near zero, an error of eight codes. A
+decision is late for inputs below a fraction of an LSB, and a 128-point
+ramp with a 0.52 LSB pitch puts a sample that close to the coarse sign's
+trip point in a large share of runs. We therefore hold each later strobe
+inside the IP until the comparators before it have decided:
+
+=========== ===========================================================
+strobe      fires at the later of
+=========== ===========================================================
+sk_cs       clk_cs
+sk_cf       clk_cf, and either rail of cs high plus a delay
+sk_fs       clk_fs, and a rail of each of c0, c1 and c2 high plus a delay
+sk_ff       clk_ff, and either rail of fs high plus a delay
+=========== ===========================================================
+
+A NOR2 of the two buffered rails falls when a comparator has decided.
+The delay after it (a ``delay`` cell of two 0.5 um long inverters and the
+gates around it) covers the sequencer, the fold and the DAC move that
+follow the decision. It is built from the same kind of gates as the
+sequencer, so it follows the logic over process, supply and temperature.
+pd gates every strobe as before. The bench's edge is the earliest time a
+strobe fires, and a late decision delays the strobes after it by its own
+lateness.
+
+Output register
+---------------
+
+The encoder registers the eight raw decisions (``dp`` of each comparator)
+in pulsed latches and encodes the code after them. The write pulse comes a
+``delay`` cell after ck, so a fine flash decision that arrives after the
+rising clk_s is still taken. The decisions are held until the buffered
+rails reset, about 0.5 ns after the pulse closes at every corner. A rail
+that rises while a latch is open therefore moves one registered decision,
+never part of the encoding, and a comparator that has not decided reads
+as below. The encoding uses each registered decision and its inverse only.
+The latches hold the code through power-down.
 
 Conversion
 ----------
@@ -122,7 +193,8 @@ Conversion
    switches close straight (r = 1: ff_p to cf_p) or crossed, and the move
    becomes k = 4m + 3 for r = 1 and 4m + 1 for r = 0.
 6. Fine flash count f from f0, f1, f2.
-7. The code, registered at the next rising edge of clk_s, is
+7. The code, encoded from the decisions registered after the next rising
+   edge of clk_s, is
 
    ========= ============================
    bit       value
@@ -326,9 +398,8 @@ seq and enc are hand-written subcircuits (``spice/seq.spice``,
 ``spice/enc.spice``) over gate leaf cells drawn in xschem: inverters,
 NAND, NOR, AOI and OAI gates, a tristate inverter, a transmission gate and
 a tie cell, each in one size. Every clock input meets its power-down gate
-first. seq holds 248 MOS devices and enc 104. Mapped onto plain gates, the
-function costs about what the compound gates of the first circuit did, so
-adc_core stays at about 1260 devices.
+first. seq holds 296 MOS devices with its ready gates and enc 150 with its
+decision register, and the rail buffers add 64, so adc_core holds 1443.
 
 The encoder's d3 select once took two transmission gates driven by dp0 and
 dn0. While the decisions reset, both rails are low and both PMOS devices
@@ -344,6 +415,24 @@ switches are open with the bootstrapped gates discharged, and every
 bottom plate is driven to VSS. The trim codes are pins here and stay on
 the logic supply in the product.
 
+Stability and start-up
+----------------------
+
+The converter holds no feedback amplifier and no self-biased block, so no
+stability or start-up row applies. The blocks that might look like one
+are these:
+
+- The trim and reference ladders and the fine reference ladder are rppd
+  strings between the supply and a power-down switch. Their taps settle as
+  RC nodes, with no loop and no bias point to find.
+- The bootstraps of bootsw and foldsw recharge their capacitors from the
+  supply through switches in every cycle, and start from any charge.
+- The rail buffers and the delay cells are static CMOS inverters, and the
+  comparators are latches reset in every cycle.
+
+The wake row covers the recovery of the ladders and the bootstraps after
+power-down.
+
 Calibration logic
 -----------------
 
@@ -355,8 +444,12 @@ rules, which the converter's ports fix:
   sets the trim code from bit 4 down to bit 0. A bit is kept when the
   comparator's ``dec`` is high with the trial code, because a higher code
   raises the trip point.
-- Each search step takes a majority of three decisions, read at the rising
-  edge of clk_s that ends each calibration conversion. The first
+- Each search step takes a majority of three decisions, sampled on the
+  falling edge of clk_ff that ends each calibration conversion (0.5 ns into
+  the next period), where it also moves its pins. In the zero state four
+  comparators sit near their trip points together and the held strobes
+  push the fine flash past the rising clk_s, so an earlier sample would
+  read an undecided f1 as low. The first
   conversion after a code change is dropped, because a code step is not
   settled by the first strobe after it.
 - The search starts only after pd has been low for 50 ns, and starts again

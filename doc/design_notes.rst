@@ -803,3 +803,58 @@ neighbours half an LSB either side are six codes apart, which is the
 converter's error at ss_cold around the coarse boundary (codes 36 to 39
 are missing from the ramp there), not a metastable decision.
 
+
+Decision rails loaded by the logic
+----------------------------------
+
+Each decision rail drove the gates that hang on it in seq and enc, up to
+55 um of gate on dn of c1, from the comparator's minimum output stage,
+whose pull-up takes its current from the other latch output. In a
+one-comparator deck at ss_cold (schematic, the strobe through the
+sequencer's strobe gates) that load delayed the rail by 0.52 ns against
+the same rail with 5 fF. seq_check had driven its decisions from ideal
+sources, so no deck had seen it.
+
+We put a two-inverter buffer on each rail, outside the comparator, so
+that the latch outputs keep their load. Three sizings were tried in the
+same scratch deck at ss_cold, with dn of c1's gates as the load:
+
+=================================== ============ =======================
+buffer (stage 1 N/P, stage 2 P/N)   added delay  rail reset after the
+                                                 strobe falls
+=================================== ============ =======================
+inv_2 then inv_8 (1/2, 8/4 um)      0.22 ns      not measured
+1.5/0.5 then 6/1 um                 0.14 ns      0.94 ns
+2/0.3 then 10/0.5 um                0.13 ns      beyond the 1.5 ns window
+=================================== ============ =======================
+
+The second is ``railbuf``. The third gains 10 ps but leaves the rail
+high too long for the track that follows. The comparator decision deck
+(``make check DECK=cmp_decision``), whose load also carries the ready gate
+and the encoder's transmission gate, gives 0.19 ns from the unbuffered
+rail to the buffered one at ss_cold, 0.12 ns at tt and 0.09 ns at
+ff_hot, against an aim of 0.1 ns at ss_cold. The aim stays open in
+``signoff/pending`` (rail_buffer_delay). A 1 mV decision now takes
+1.32 ns from the bench edge at ss_cold, and half an LSB 1.12 ns.
+
+Torn codes at the output register
+---------------------------------
+
+With the retimed clock the fine flash strobe comes 1.3 ns before the
+rising clk_s, and a fine flash decision at a small input arrives close
+to the register edge. The old register latched the encoded code, so a rail
+rising while the latches were open could change one output bit through a
+short path and not the other through a long one, which gives a code off
+by more than one LSB. An undecided fine comparator also read as high in
+some bits (through its low dn rail) and as low in others.
+
+The encoder now registers the eight raw decisions first, a delay cell
+after ck, and encodes the registered decisions and their inverses only.
+In the first cut the latch nodes drove the encoding gates directly, and
+enc_check at tt gave five codes that were exact complements of the
+expected ones (57 read as 6): the latch of the coarse sign could not flip
+its 10 fF of gates through its transmission gate within the pulse. Each
+latch node now drives one inverter. enc_check gives no wrong code at tt,
+ss_cold and ff_hot, with the rails held for the buffer's reset time of
+each corner, and 240 to 307 ps between the closing of the pulse and the
+fall of the rails.

@@ -18,7 +18,10 @@ the drawn comparator array. Rows R1 to R3 come from the review of a
 proposed rest level for the flash inputs (each positive flash input reset
 below VDD to the level that a zero input gives after its fold), which
 worked cases on paper from the requirements and the plan alone. The
-change was dropped.
+change was dropped. Rows D1 to D12 come from the review of the drawn
+array, and rows T1 to T7 from the review of the rail buffers, the retimed
+clock and the held strobes, which had only the requirements and the
+changed plan.
 
 .. list-table::
    :header-rows: 1
@@ -374,3 +377,93 @@ change was dropped.
      - costs margin
      - Change dropped with R1 and R2. A rest of -A_F VDD/16 would have left 32 mV.
      - paper case only
+   * - D1
+     - Each decision rail drives 30 to 55 um of logic gate from the comparator's minimum output stage, which adds 0.3 to 0.5 ns to every decision at ss_cold, and seq_check fed its decisions from ideal sources.
+     - blocks the ramp and wake rows at ss_cold
+     - A skewed two-inverter buffer (railbuf) on each rail, outside the comparator and on the logic supply, so the latch outputs keep their load. With the heaviest rail's gates as the load, a 1 mV decision takes 1.32 ns at ss_cold, 0.86 ns at tt and 0.69 ns at ff_hot from the bench edge, of which the buffer takes 0.19, 0.12 and 0.09 ns, against an aim of 0.1 ns at ss_cold after three recorded sizings. seq_check still takes ideal decisions.
+     - make check DECK=cmp_decision at each corner (rail_buffer_delay and seq_check_comparators pending), ramp and wake rows at ss_cold
+   * - D2
+     - Decision, sequencer and settling overrun every 1.6 ns strobe interval at ss_cold, by up to 0.25 ns at half an LSB.
+     - blocks the ramp and wake rows at ss_cold
+     - Track 2.0 ns and strobes at 2.7, 4.6, 6.7 and 8.7 ns. At ss_cold, for half an LSB at the deciding comparator, the converter leaves 0.28 ns before the coarse sign, 0.28 ns in the coarse sign interval, 0.59 ns in the coarse flash interval and 0.60 ns in the fine sign interval between the settled input and the gated strobe. Track settling at 49 MHz full scale is 0.04 LSB at tt and 0.59 LSB at ss_cold, where a 2.5 ns track gives 0.70 LSB, so the bootstrapped switch's bandwidth and not the track time sets it.
+     - make budget CORNER=ss_cold (table in the design), make check DECK=frontend (track_settling_ss_cold pending), ramp and wake rows
+   * - D3
+     - A late sign decision leaves the next flash reading its reset level, an error of eight codes.
+     - blocks the ramp and wake rows
+     - Each later strobe is held inside the IP until the comparators before it have decided, plus a delay for the sequencer and the settling after them (reasons in the design). A ramp sample close to a sign comparator's trip point is too likely for an error-rate argument.
+     - ramp and wake rows at every corner
+   * - D5
+     - The drawn latch carries four times its own wiring, and the extracted trim covers only 28.0, 28.0 and 18.9 mV.
+     - blocks the extracted trim rows
+     - Open, for the redraw of the array.
+     - trimspan_coverage (pending)
+   * - D6
+     - The drawn latch pair is mirrored rather than interleaved, and the strobe couples unequally into the two trim gates.
+     - costs offset and trim margin
+     - Open, for the redraw of the array.
+     - trim mismatch rows, cmp_array_layout (pending)
+   * - D7
+     - The trim curve of the extracted comparators is not measured.
+     - hides a failure
+     - Open, for the redraw of the array.
+     - cmp_array_layout (pending)
+   * - D8
+     - The wake bench's steady code was one conversion that raced the power-down edge, and only four conversions after release were checked.
+     - hides a failure
+     - The steady code comes from three conversions registered before pd rises, which must agree, its distance from code 32 is printed, and every conversion from 52 to 152 ns after release is checked (wake_figures in adc/measure.py, with tests).
+     - wake rows at every corner, make test
+   * - D9
+     - The records are eight runs of sixteen conversions, so a start-up error that decays over several conversions is not measured.
+     - hides a failure
+     - Open. The continuous record of 128 conversions has not been run.
+     - continuous_record (pending)
+   * - D10
+     - The measurement tests missed eight planted errors, and the wake count and the power figure had no test.
+     - hides a failure
+     - Tests for exact record lengths, reversals at both ends, falling trim steps, both trim ends over every code, the narrowest inner code and two-dimensional records, each checked against its planted error in a copy. The power figure and the wake count moved into adc/measure.py with their own tests.
+     - make test
+   * - D11
+     - The coarse sign's trimmed trip point sits 0.15 to 0.30 LSB above zero at tt, so code 32 is narrower than the ramp pitch.
+     - costs margin, failed the ramp at tt and ff_hot
+     - Open. The ramp at tt now reads every code with code 32 hit once. The search prints each trip target at the comparator's own gated strobe. make linearity has not been built.
+     - linearity_curves (pending)
+   * - D12
+     - The CI wall time, the 15 s a conversion and the statement on feedback amplifiers and self-biased blocks were missing.
+     - hides a failure
+     - Each unmet aim is in signoff/pending with its figure, and the design states why no block needs a stability or start-up row.
+     - .ci/run prints signoff/pending
+   * - T1
+     - With the fine flash strobe 1.3 ns before the rising clk_s, a half-LSB fine decision at ss_cold arrives about when the code is registered, and a rail rising while the code latches are open tears the code through encoder paths of different depth.
+     - blocks the ramp row at ss_cold
+     - The encoder registers the eight raw decisions on a pulse a delay cell after ck and encodes after the register, from each decision and its inverse only.
+     - make budget (register slack), make check DECK=enc_check at each corner, ramp rows
+   * - T2
+     - Reading the decisions 20 ps before the rising clk_s misses a fine flash decision held back by chained near-trip decisions in the calibration zero state.
+     - costs margin
+     - The calibration samples dec and moves its pins on the falling edge of clk_ff, 0.5 ns into the next period, while every rail still holds. The bench's search does the same.
+     - tests/test_bench_search.py, trim search of every converter bench
+   * - T3
+     - With a 1.25 ns decision the coarse sign interval leaves only 0.01 to 0.04 ns at ss_cold, and the ready delay only just covers the settling.
+     - costs margin
+     - Measured in the converter at ss_cold, a half-LSB coarse sign decision takes 1.13 ns and leaves 0.28 ns. The ready delay cell was lengthened to 0.5 um channels.
+     - make budget CORNER=ss_cold
+   * - T4
+     - An undecided or unstrobed comparator, both rails low, was read as high in some encoder paths and as low in others.
+     - blocks the ramp row at ss_cold
+     - The encoder reads dp alone, so an undecided comparator reads as below. The sequencer's moves before a held strobe do not matter, because that strobe waits for the decision.
+     - make check DECK=enc_check, ramp rows
+   * - T5
+     - Rail buffers on the analog supply add leakage to the power-down row and draw decision current from the DAC reference.
+     - costs margin
+     - The buffers sit on vddd.
+     - pd_current
+   * - T6
+     - The added devices were understated.
+     - costs CPU time
+     - adc_core holds 1443 MOS devices. The converter benches printed 14.0 s a conversion at tt and 12.6 s at ss_cold.
+     - cpu_s_per_conversion of every converter bench
+   * - T7
+     - Decisions that stay high into the next track could move the bottom plates during sampling.
+     - costs margin
+     - The sequencer gates every move with ck while clk_s is high, and the buffered rails reset 0.55 to 1.08 ns after the strobes fall, before the 2.0 ns track ends.
+     - make check DECK=cmp_decision (rail_reset_ns), ramp rows

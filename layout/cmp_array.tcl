@@ -131,10 +131,10 @@ set rows {
      {MBPN nmos 0.5 0.13 vss on dp} {MLNB nmos 5 0.3 xn op on} {MLNA nmos 5 0.3 on op xn}
      {MLPA nmos 5 0.3 xp on op} {MLPB nmos 5 0.3 op on xp} {MBNN nmos 0.5 0.13 dn op vss}
      {MWRB nmos 3 0.13 gr clkb tref} {MWRA nmos 3 0.13 tref clkb gr} {MKNR nmos 0.5 0.13 vss clk clkb}}
-    {{MKPL pmos 0.15 0.13 clkb clk vdd} {MSXN pmos 0.2 0.3 xn clk vdd} {MSN pmos 4 0.13 vdd clk on}
+    {{MKPL pmos 0.15 0.13 clkb clk vdd} {MSXN pmos 0.5 0.13 xn clk vdd} {MSN pmos 4 0.13 vdd clk on}
      {MCR pmos 6.4 0.5 on gr on} {MUN pmos 4 0.2 on op vdd} {MBPP pmos 1 0.13 op on dp}
      {MBNP pmos 1 0.13 dn op on} {MUP pmos 4 0.2 vdd on op} {MCT pmos 6.4 0.5 op gt op}
-     {MSP pmos 4 0.13 op clk vdd} {MSXP pmos 0.2 0.3 vdd clk xp} {MKPR pmos 0.15 0.13 vdd clk clkb}}
+     {MSP pmos 4 0.13 op clk vdd} {MSXP pmos 0.5 0.13 vdd clk xp} {MKPR pmos 0.15 0.13 vdd clk clkb}}
 }
 
 # Channels: the gate tracks of the row below, then the contact tracks of the row above. Supply rails sit

@@ -32,9 +32,11 @@ def lines(name):
             f".lib {models}/cornerCAP.lib cap_{passive}",
             f".lib {models}/cornerHBT.lib hbt_{passive}",
             f".lib {models}/cornerDIO.lib dio_{process}",
+            f".include {models}/sg13g2_bondpad.lib",
+            ".option seed=1 method=gear reltol=1e-4",
             f".temp {temp}",
-            f".param vdd={vdd} vddd={vdd}",
-            ".option gmin=1e-15 method=gear reltol=1e-4"]
+            f".param vdd={vdd}",
+            f".param vddd={vdd}"]
 
 
 if __name__ == "__main__":

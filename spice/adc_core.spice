@@ -11,8 +11,7 @@ xseq clk_s clk_cs clk_cf clk_fs clk_ff pd cal thr2 thr1 thr0 dec0 dn0 dec1 dn1 d
 + dec4 dn4 ck sk_cs sk_cf sk_fs sk_ff rstb boot smp smpb hbp_u8 hbp_u4 hbp_u2 hbp_u1 hbp_d8 hbp_d4
 + hbp_d2 hbp_d1 hbp_c1 hbp_r16 hbp_r17 hbn_u8 hbn_u4 hbn_u2 hbn_u1 hbn_d8 hbn_d4 hbn_d2 hbn_d1
 + hbn_c1 hbn_r16 hbn_r17 fcs fcx ffs ffx flb vddd vssa seq
-xenc ck dec0 dn0 dec1 dn1 dec2 dn2 dec3 dn3 dec4 dn4 dec5 dn5 dec6 dn6 dec7 dn7 d5 d4 d3 d2 d1 d0
-+ vddd vssa enc
+xenc ck dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 d5 d4 d3 d2 d1 d0 vddd vssa enc
 
 * SAMPLING
 xboot_p inp bus_p boot vdda vssa bootsw
@@ -72,6 +71,45 @@ xsel7 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 
 
 * COMPARATORS
 xcmp top_p top_n cf_p cf_n ff_p ff_n rt rc rch rcl rf rfh rfl tref vtrim0 vtrim1 vtrim2 vtrim3
-+ vtrim4 vtrim5 vtrim6 vtrim7 sk_cs sk_cf sk_fs sk_ff dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dn0
-+ dn1 dn2 dn3 dn4 dn5 dn6 dn7 vdda vssa cmp_array
++ vtrim4 vtrim5 vtrim6 vtrim7 sk_cs sk_cf sk_fs sk_ff rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rn0
++ rn1 rn2 rn3 rn4 rn5 rn6 rn7 vdda vssa cmp_array
+
+* RAIL BUFFERS
+* The logic hangs up to 55 um of gate on a rail, which the comparator's output stage would charge
+* from its own latch outputs. They sit on the logic supply with the gates they drive.
+xbuf_p0 rp0 dec0 vddd vssa railbuf
+xbuf_n0 rn0 dn0 vddd vssa railbuf
+xbuf_p1 rp1 dec1 vddd vssa railbuf
+xbuf_n1 rn1 dn1 vddd vssa railbuf
+xbuf_p2 rp2 dec2 vddd vssa railbuf
+xbuf_n2 rn2 dn2 vddd vssa railbuf
+xbuf_p3 rp3 dec3 vddd vssa railbuf
+xbuf_n3 rn3 dn3 vddd vssa railbuf
+xbuf_p4 rp4 dec4 vddd vssa railbuf
+xbuf_n4 rn4 dn4 vddd vssa railbuf
+xbuf_p5 rp5 dec5 vddd vssa railbuf
+xbuf_n5 rn5 dn5 vddd vssa railbuf
+xbuf_p6 rp6 dec6 vddd vssa railbuf
+xbuf_n6 rn6 dn6 vddd vssa railbuf
+xbuf_p7 rp7 dec7 vddd vssa railbuf
+xbuf_n7 rn7 dn7 vddd vssa railbuf
+
+* WIRE LOADS
+* rails from the array to seq and enc, about 40 um each
+xw_dec0 dec0 vssa cparasitic C=5f
+xw_dn0 dn0 vssa cparasitic C=5f
+xw_dec1 dec1 vssa cparasitic C=5f
+xw_dn1 dn1 vssa cparasitic C=5f
+xw_dec2 dec2 vssa cparasitic C=5f
+xw_dn2 dn2 vssa cparasitic C=5f
+xw_dec3 dec3 vssa cparasitic C=5f
+xw_dn3 dn3 vssa cparasitic C=5f
+xw_dec4 dec4 vssa cparasitic C=5f
+xw_dn4 dn4 vssa cparasitic C=5f
+xw_dec5 dec5 vssa cparasitic C=5f
+xw_dn5 dn5 vssa cparasitic C=5f
+xw_dec6 dec6 vssa cparasitic C=5f
+xw_dn6 dn6 vssa cparasitic C=5f
+xw_dec7 dec7 vssa cparasitic C=5f
+xw_dn7 dn7 vssa cparasitic C=5f
 .ends adc_core

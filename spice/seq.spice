@@ -20,14 +20,32 @@ xsmp smpn smp vddd vss inv_32
 xboot smpn boot vddd vss inv_2
 
 * STROBES
+* A later strobe fires at the bench edge or once the comparators before it have decided and their
+* fold and move have settled, whichever is later. A late sign decision would otherwise leave the
+* next flash reading its reset level.
 xskb_cs clk_cs pdb skb_cs vddd vss nand2_1
 xsk_cs skb_cs sk_cs vddd vss inv_2
-xskb_cf clk_cf pdb skb_cf vddd vss nand2_2
+xskb_cf clk_cf pdb rdy_cs skb_cf vddd vss nand3_4
 xsk_cf skb_cf sk_cf vddd vss inv_4
-xskb_fs clk_fs pdb skb_fs vddd vss nand2_1
+xskb_fs clk_fs pdb rdy_cf skb_fs vddd vss nand3_4
 xsk_fs skb_fs sk_fs vddd vss inv_2
-xskb_ff clk_ff pdb skb_ff vddd vss nand2_2
+xskb_ff clk_ff pdb rdy_fs skb_ff vddd vss nand3_4
 xsk_ff skb_ff sk_ff vddd vss inv_4
+
+* READY
+* Both rails of an undecided comparator stay low. Each delay covers the sequencer, the fold and
+* the DAC move that follow the decision, less the strobe gates.
+xdone_cs dp0 dn0 done_cs vddd vss nor2_1
+xwait_cs done_cs wait_cs vddd vss delay
+xrdy_cs wait_cs rdy_cs vddd vss inv_1
+xdone_c0 dp1 dn1 done_c0 vddd vss nor2_1
+xdone_c1 dp2 dn2 done_c1 vddd vss nor2_1
+xdone_c2 dp3 dn3 done_c2 vddd vss nor2_1
+xdone_cf done_c0 done_c1 done_c2 done_cf vddd vss nor3_1
+xrdy_cf done_cf rdy_cf vddd vss delay
+xdone_fs dp4 dn4 done_fs vddd vss nor2_1
+xwait_fs done_fs wait_fs vddd vss delay
+xrdy_fs wait_fs rdy_fs vddd vss inv_1
 
 * CONVERSION GATING
 * hv is taken from ck, because the decisions reset whenever ck rises.

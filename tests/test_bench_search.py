@@ -87,9 +87,17 @@ def test_calibration_ends_after_the_last_step():
 @pytest.mark.parametrize("k, bit, step", [(0, 4, 0), (0, 0, 4), (3, 4, 5), (7, 1, 18), (5, 0, 24)])
 def test_trial_bit_is_set_for_its_own_step_only(k, bit, step):
     lines = converter.search_pins(Corner())
-    begin = converter.period_start(converter.HOLD * step)
+    begin = converter.pin_edge(converter.HOLD * step)
     end = converter.step_end(step)
     assert pwl_value(lines, f"vtrial{k}_{bit}", begin - 0.1e-9) == 0
     assert pwl_value(lines, f"vtrial{k}_{bit}", begin + 0.2e-9) == 1
     assert pwl_value(lines, f"vend{k}_{bit}", end - 0.1e-9) == 0
     assert pwl_value(lines, f"vend{k}_{bit}", end + 0.2e-9) == 1
+
+
+def test_pins_move_on_the_falling_strobes_after_the_rising_clk_s():
+    for period in (0, 1, 7):
+        edge = converter.pin_edge(period) - converter.period_start(period)
+        assert edge == pytest.approx(converter.STROBE_FALL - converter.PERIOD)
+        assert 0 < edge < min(converter.STROBES.values())
+    assert converter.step_end(3) == pytest.approx(converter.pin_edge(converter.HOLD * 4))

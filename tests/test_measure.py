@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from adc.measure import RecordError, as_codes, ramp_figures, sndr_db
+from adc.measure import RecordError, as_codes, ramp_figures, sndr_db, supply_power_mw, wake_figures
 
 N = 128
 CYCLES = 63
@@ -51,6 +51,27 @@ def test_sndr_rejects_truncated_record():
 def test_sndr_rejects_garbled_record():
     record = tone(10.0, CYCLES)
     record[7] = np.nan
+    with pytest.raises(RecordError):
+        sndr_db(record, CYCLES)
+
+
+def test_sndr_rejects_long_record():
+    longer = tone(10.0, CYCLES, phase=0.3)
+    with pytest.raises(RecordError):
+        sndr_db(np.append(longer, longer[0]), CYCLES)
+    with pytest.raises(RecordError):
+        sndr_db(np.tile(longer, 2), CYCLES)
+
+
+@pytest.mark.parametrize("shape", [(2, 64), (1, 128), (128, 1)])
+def test_sndr_rejects_two_dimensional_record(shape):
+    with pytest.raises(RecordError):
+        sndr_db(tone(10.0, CYCLES).reshape(shape), CYCLES)
+
+
+def test_sndr_rejects_text():
+    record = list(tone(10.0, CYCLES))
+    record[3] = "failed"
     with pytest.raises(RecordError):
         sndr_db(record, CYCLES)
 
@@ -103,6 +124,38 @@ def test_ramp_smallest_width_in_either_order():
     assert ramp_figures(wide, len(wide), 0.0, len(wide) - 1.0)["min_width_lsb"] == pytest.approx(2.0)
 
 
+@pytest.mark.parametrize("first, last", [(True, False), (False, True), (True, True)])
+def test_ramp_counts_reversals_at_either_end(first, last):
+    codes = ideal_ramp()
+    assert codes[0] == codes[1] == 0 and codes[-2] == codes[-1] == 63
+    if first:
+        codes[0] = 1
+    if last:
+        codes[-1] = 62
+    assert ramp_figures(codes, N)["reversals"] == first + last
+
+
+def inner_ramp(first, last):
+    """Two conversions on every inner code, with the given counts on codes 0 and 63."""
+    codes = [0] * first + [code for code in range(1, 63) for _ in range(2)] + [63] * last
+    return codes, ramp_figures(codes, len(codes), 0.5, len(codes) - 0.5)
+
+
+@pytest.mark.parametrize("first, last", [(1, 3), (3, 1), (1, 1), (0, 3), (3, 0)])
+def test_ramp_smallest_width_leaves_out_the_end_codes(first, last):
+    _, figures = inner_ramp(first, last)
+    assert figures["pitch_lsb"] == pytest.approx(1.0)
+    assert figures["min_width_lsb"] == pytest.approx(2.0)
+    assert figures["missing_codes"] == (first == 0) + (last == 0)
+
+
+@pytest.mark.parametrize("code", [1, 62])
+def test_ramp_smallest_width_at_either_inner_end(code):
+    codes, _ = inner_ramp(3, 3)
+    codes.remove(code)
+    assert ramp_figures(codes, len(codes), 0.5, len(codes) - 0.5)["min_width_lsb"] == pytest.approx(1.0)
+
+
 def test_ramp_counts_missing_end_codes():
     codes = ideal_ramp()
     codes[codes == 0] = 1
@@ -126,6 +179,129 @@ def test_ramp_rejects_garbled_records():
             ramp_figures(bad, N)
 
 
+def test_ramp_rejects_long_record():
+    with pytest.raises(RecordError):
+        ramp_figures(ideal_ramp(129), N)
+    with pytest.raises(RecordError):
+        ramp_figures(list(ideal_ramp()) + [63], N)
+
+
+@pytest.mark.parametrize("shape", [(2, 64), (1, 128), (128, 1)])
+def test_ramp_rejects_two_dimensional_record(shape):
+    with pytest.raises(RecordError):
+        ramp_figures(ideal_ramp().reshape(shape), N)
+
+
+def test_as_codes_returns_the_codes():
+    codes = as_codes([0.0, 63.0, 7.0, 7.0], 4)
+    assert codes.dtype.kind == "i"
+    assert list(codes) == [0, 63, 7, 7]
+
+
 def test_as_codes_rejects_wrong_length():
     with pytest.raises(RecordError):
         as_codes([1, 2, 3], 4)
+    with pytest.raises(RecordError):
+        as_codes([1, 2, 3, 4, 5], 4)
+    with pytest.raises(RecordError):
+        as_codes(list(range(64)) * 3, 128)
+
+
+@pytest.mark.parametrize("shape", [(2, 4), (1, 8), (8, 1), (2, 2, 2)])
+def test_as_codes_rejects_two_dimensional_record(shape):
+    with pytest.raises(RecordError):
+        as_codes(np.arange(8).reshape(shape), 8)
+
+
+@pytest.mark.parametrize("bad", [None, "12", [[1, 2], [3]], [1, "x", 3, 4], [1, None, 3, 4]])
+def test_as_codes_rejects_text_and_ragged_records(bad):
+    with pytest.raises(RecordError):
+        as_codes(bad, 4)
+
+
+# SUPPLY POWER
+
+def test_power_of_two_supplies_is_their_sum():
+    assert supply_power_mw(-0.5e-3, -0.25e-3, 1.2, 1.2) == pytest.approx(0.9, rel=1e-9)
+
+
+def test_power_takes_each_current_at_its_own_supply():
+    assert supply_power_mw(-0.5e-3, -0.1e-3, 1.2, 1.8) == pytest.approx(0.78, rel=1e-9)
+    assert supply_power_mw(-0.1e-3, -0.5e-3, 1.2, 1.8) == pytest.approx(1.02, rel=1e-9)
+    assert supply_power_mw(-1e-3, 0.0, 1.2, 1.5) == pytest.approx(1.2, rel=1e-9)
+    assert supply_power_mw(0.0, -1e-3, 1.2, 1.5) == pytest.approx(1.5, rel=1e-9)
+
+
+def test_power_allows_a_rounding_current_into_a_supply():
+    assert supply_power_mw(-0.5e-3, 0.4e-6, 1.2, 1.2) == pytest.approx(0.6 - 0.48e-3, rel=1e-9)
+    assert supply_power_mw(0.4e-6, -0.5e-3, 1.2, 1.2) == pytest.approx(0.6 - 0.48e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("currents", [(0.5e-3, 0.25e-3), (2e-6, -0.25e-3), (-0.5e-3, 2e-6), (0.5e-3, -0.25e-3)])
+def test_power_rejects_a_supply_that_absorbs_current(currents):
+    with pytest.raises(RecordError):
+        supply_power_mw(*currents, 1.2, 1.2)
+
+
+@pytest.mark.parametrize("position", range(4))
+@pytest.mark.parametrize("bad", [None, math.nan, math.inf, -math.inf, "1.2", True, [1.2]])
+def test_power_rejects_a_missing_or_garbled_value(position, bad):
+    values = [-0.5e-3, -0.25e-3, 1.2, 1.2]
+    values[position] = bad
+    with pytest.raises(RecordError):
+        supply_power_mw(*values)
+
+
+@pytest.mark.parametrize("supplies", [(0.0, 1.2), (1.2, 0.0), (-1.2, 1.2), (1.2, -1.2)])
+def test_power_rejects_a_supply_that_is_not_positive(supplies):
+    with pytest.raises(RecordError):
+        supply_power_mw(-0.5e-3, -0.25e-3, *supplies)
+
+
+# WAKE FROM POWER-DOWN
+
+def test_wake_with_every_code_right():
+    assert wake_figures([40] * 3, [40] * 10) == {
+        "steady_code": 40, "steady_agrees": 1, "steady_distance": 8, "wrong_codes": 0}
+
+
+def test_wake_distance_is_signed_and_from_the_centre():
+    assert wake_figures([28] * 3, [28] * 10)["steady_distance"] == -4
+    assert wake_figures([28] * 3, [28] * 10, centre=20)["steady_distance"] == 8
+    assert wake_figures([0] * 3, [0] * 10)["steady_distance"] == -32
+
+
+def test_wake_counts_every_wrong_code_after_release():
+    after = [41] + [40] * 12 + [39, 0]
+    assert wake_figures([40] * 4, after)["wrong_codes"] == 3
+    assert wake_figures([40] * 4, after[::-1])["wrong_codes"] == 3
+
+
+def test_wake_counts_a_wrong_code_as_one_whatever_its_size():
+    assert wake_figures([40] * 3, [40] * 9 + [63])["wrong_codes"] == 1
+    assert wake_figures([40] * 3, [40] * 9 + [41])["wrong_codes"] == 1
+
+
+@pytest.mark.parametrize("before, distance", [([30, 30, 35], 3), ([35, 30, 30], -2), ([35, 30, 35], 3)])
+def test_wake_without_a_steady_code_fails_every_code(before, distance):
+    found = wake_figures(before, [before[0]] * 5 + [before[-1]] * 5)
+    assert found == {"steady_code": -1, "steady_agrees": 0, "steady_distance": distance, "wrong_codes": 10}
+
+
+def test_wake_needs_enough_conversions():
+    assert wake_figures([40] * 3, [40] * 10)["wrong_codes"] == 0
+    with pytest.raises(RecordError):
+        wake_figures([40] * 2, [40] * 10)
+    with pytest.raises(RecordError):
+        wake_figures([40] * 3, [40] * 9)
+    with pytest.raises(RecordError):
+        wake_figures([], [])
+
+
+@pytest.mark.parametrize("bad", [None, [40, 40, 64], [40, -1, 40], [40, 40.5, 40], [40, math.nan, 40],
+                                 [40, "x", 40], [[40, 40, 40]], [[40], [40], [40]]])
+def test_wake_rejects_garbled_codes(bad):
+    with pytest.raises(RecordError):
+        wake_figures(bad, [40] * 10)
+    with pytest.raises(RecordError):
+        wake_figures([40] * 3, bad if bad is None else bad * 4)

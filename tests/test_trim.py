@@ -48,6 +48,19 @@ def test_worst_comparator_is_picked_in_either_order(first, second):
     assert trim.high_mv(table) == pytest.approx(table[first].max())
 
 
+@pytest.mark.parametrize("row", [0, 7])
+def test_range_ends_are_taken_over_every_code(row):
+    """A curve that folds back near an end code reaches furthest at an inner code."""
+    table = ramp_table()
+    table[row] += np.where(np.arange(32) < 16, 10.0, -10.0)
+    table[row, 31] = table[row, 29] - 20.0
+    table[row, 0] = table[row, 2] + 20.0
+    assert trim.high_mv(table) == pytest.approx(table[row, 30])
+    assert trim.low_mv(table) == pytest.approx(table[row, 1])
+    found = trim.figures(table)
+    assert (found["low_mv"], found["high_mv"]) == pytest.approx((table[row, 1], table[row, 30]))
+
+
 @pytest.mark.parametrize("where", [(2, 5), (6, 20)])
 def test_one_large_step_and_one_reversal_are_found(where):
     table = ramp_table()
@@ -64,6 +77,23 @@ def test_largest_step_at_either_end_of_the_codes(code):
     table[5, code:] += 2.5
     assert trim.step_max_mv(table) == pytest.approx(6.5)
     assert trim.reversals(table) == 0
+
+
+@pytest.mark.parametrize("rising, falling", [(2.0, -11.0), (4.0, -11.0)])
+@pytest.mark.parametrize("rows", [(1, 6), (6, 1)])
+def test_largest_step_in_either_direction(rising, falling, rows):
+    table = ramp_table()
+    table[rows[0], 20:] += rising
+    table[rows[1], 9:] += falling
+    assert trim.step_max_mv(table) == pytest.approx(max(4.0 + rising, -(4.0 + falling)))
+    assert trim.figures(table)["step_max_mv"] == pytest.approx(max(4.0 + rising, -(4.0 + falling)))
+
+
+def test_largest_step_of_a_rising_line_with_one_drop():
+    table = ramp_table()
+    table[2, 12:] -= 9.0
+    assert trim.step_max_mv(table) == pytest.approx(5.0)
+    assert trim.reversals(table) == 1
 
 
 def test_reversal_within_resolution_is_not_counted():
