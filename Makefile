@@ -11,7 +11,7 @@ CORNER ?= tt
 # mismatch samples of a bench run, 0 for the corner alone
 SAMPLES ?= 0
 
-.PHONY: all netlists header bench test signoff clean check draw metastable budget crossings layout plot
+.PHONY: all netlists header bench test signoff clean check draw metastable budget linearity crossings layout plot
 
 all: netlists header
 
@@ -101,6 +101,16 @@ budget: netlists header build/dev/cells.spice
 	SIGNOFF_NETLIST=$(abspath build/dev/cells.spice) SIGNOFF_VDD=$$vdd SIGNOFF_CORNER=$(CORNER) \
 	python3 benches/budget.py > build/budget/$(CORNER)/budget.log
 	cat build/budget/$(CORNER)/budget.log
+
+# Slow ramp of 512 conversions after the converter's own trim search, with every code edge, DNL and INL, outside CI
+linearity: netlists header build/dev/cells.spice
+	mkdir -p build/linearity/$(CORNER)
+	cp build/dev/.spiceinit build/linearity/$(CORNER)/
+	vdd=$$(sed -n 's/^\.param vdd=\([0-9.]*\).*/\1/p' build/dev/header_$(CORNER).spice); \
+	SIGNOFF_DIR=$(abspath build/linearity/$(CORNER)) SIGNOFF_HEADER=$(abspath build/dev/header_$(CORNER).spice) \
+	SIGNOFF_NETLIST=$(abspath build/dev/cells.spice) SIGNOFF_VDD=$$vdd SIGNOFF_CORNER=$(CORNER) \
+	python3 benches/converter.py linearity > build/linearity/$(CORNER)/linearity.log
+	cat build/linearity/$(CORNER)/linearity.log
 
 # Shortest bench of every block at the crossings, outside CI, two ngspice processes at a time.
 # The report writes doc/crossings.rst and build/crossings/summary.csv, and fails on any miss.

@@ -131,3 +131,55 @@ def wake_figures(before, after, centre=CODES // 2):
         "steady_distance": code - centre,
         "wrong_codes": int(np.count_nonzero(woken != code)) if agrees else int(woken.size),
     }
+
+
+def code_edges(record, length, first_lsb, last_lsb):
+    """Lower edge of codes 1 to 63 from a slow linear ramp, in LSB from the bottom of code 0.
+
+    The ramp runs from first_lsb to last_lsb in length equal steps. Each edge is
+    the input of the last conversion below the code plus half a pitch, from the
+    count of conversions below it, so the ramp must start below code 1 and end
+    above code 62. A missing code gives two equal edges.
+    """
+    if length < 2 or not last_lsb > first_lsb:
+        raise RecordError(f"a ramp of {length} conversions from {first_lsb} to {last_lsb} LSB cannot give edges")
+    codes = as_codes(record, length)
+    pitch = (last_lsb - first_lsb) / (length - 1)
+    below = np.array([np.count_nonzero(codes < code) for code in range(1, CODES)])
+    if below[0] == 0 or below[-1] == length:
+        raise RecordError("the ramp does not reach below code 1 and above code 62")
+    return first_lsb + pitch * (below - 0.5)
+
+
+def linearity(edges):
+    """DNL of codes 1 to 62 and INL of codes 1 to 63 from their lower edges, in LSB.
+
+    The ideal lower edge of code k lies k LSB above the bottom of code 0, so the
+    INL holds the offset and gain error as well.
+    """
+    levels = as_numbers(edges)
+    if levels.size != CODES - 1 or not np.all(np.isfinite(levels)):
+        raise RecordError(f"{levels.size} edges, {CODES - 1} finite ones expected")
+    return {"dnl": np.diff(levels) - 1.0, "inl": levels - np.arange(1, CODES)}
+
+
+def edge_owner(code):
+    """Name of the comparator whose trip point sets the lower edge of a code.
+
+    At |V| = 0 it is the coarse sign, at 8, 16 and 24 LSB the coarse flash c0, c1
+    and c2, at the middle of each coarse segment the fine sign, at a quarter of
+    it the middle fine comparator f1, and at the odd edges f0 or f2, which the
+    fine fold swaps from half to half.
+    """
+    if not 1 <= code < CODES:
+        raise RecordError(f"code {code} has no lower edge")
+    level = abs(code - CODES // 2)
+    if level == 0:
+        return "cs"
+    if level % 8 == 0:
+        return f"c{level // 8 - 1}"
+    if level % 4 == 0:
+        return "fs"
+    if level % 2 == 0:
+        return "f1"
+    return "f0f2"

@@ -128,13 +128,17 @@ def main():
         measures = interval_measures(corner, node, strobe_from, strobe_to)
         if k is not None:
             measures += rail_measures(corner, k, strobe_from)
-            start = bench.period_start(READ_PERIOD) + bench.STROBES[strobe_from]
-            measures += [(f"moved_{net}", f"when v(xadc.{net})={corner.vddd / 2} cross=1 from={start:.4e}")
-                         for net in MOVED[name]]
         deck = Deck(corner, name, level, codes, measures)
         try:
             values = deck.values
             settled = settle_time(corner, deck, node, values["final"], strobe_from, strobe_to)
+            if k is not None:
+                decided_at = bench_edge(strobe_from) + decision_time(values, k, strobe_from)
+                for net in MOVED[name]:
+                    value = deck.measure(f"moved_{net}", f"when v(xadc.{net})={corner.vddd / 2} cross=1 "
+                                                         f"from={decided_at:.4e}")
+                    if value is not None:
+                        values[f"moved_{net}"] = value
         finally:
             deck.close()
         print(f"{name}_input_lsb = {level}")

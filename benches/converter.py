@@ -8,7 +8,8 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from adc.measure import RecordError, as_codes, ramp_figures, sndr_db, supply_power_mw, wake_figures  # noqa: E402
+from adc.measure import (RecordError, as_codes, code_edges, edge_owner, linearity, ramp_figures,  # noqa: E402
+                         sndr_db, supply_power_mw, wake_figures)
 from trim import BenchError, Spice, read  # noqa: E402  (benches/trim.py)
 
 ROOT = os.getcwd()
@@ -59,6 +60,10 @@ SINE_AMPLITUDE_LSB = 31.4
 # The record runs as parallel segments, each with its own warm-up period,
 # because one segment of 128 conversions outlasts CI at about 40 s a period.
 SEGMENTS = 8
+
+# Slow ramp for the code edges, outside CI: a pitch of 66/511 LSB places every edge within 1/8 LSB.
+LINEARITY_RECORD = 512
+LINEARITY_SEGMENTS = 16
 
 
 class SimulationError(RuntimeError):
@@ -427,6 +432,47 @@ def run_record(corner, kind):
         print(f"reversals = {figures['reversals']}")
 
 
+def run_linearity(corner):
+    codes = search(corner)
+    started = cpu_seconds()
+    length = LINEARITY_RECORD // LINEARITY_SEGMENTS
+    pitch = 66.0 / (LINEARITY_RECORD - 1)
+    runs = []
+    for segment in range(LINEARITY_SEGMENTS):
+        first = segment * length
+        source = ramp_input(corner, 1, length, -1.0 + first * pitch, -1.0 + (first + length - 1) * pitch)
+        measures = code_measures(1, length)
+        text = deck(corner, source, length + 1, trim_pins(corner, codes), measures=measures)
+        runs.append(Run(corner, f"linearity{segment}", text, measures))
+    record = []
+    for run in runs:
+        record += read_codes(corner, run.values(), 1, length)
+    cpu = cpu_seconds() - started
+
+    edges = code_edges(record, LINEARITY_RECORD, -1.0, 65.0)
+    figures = linearity(edges)
+    with open(os.path.join(corner.folder, "codes.txt"), "w") as handle:
+        handle.write("\n".join(str(code) for code in record) + "\n")
+    with open(os.path.join(corner.folder, "edges.txt"), "w") as handle:
+        handle.write("code edge_lsb inl_lsb dnl_lsb comparator\n")
+        for code in range(1, 64):
+            dnl = f"{figures['dnl'][code - 1]:.3f}" if code < 63 else "-"
+            handle.write(f"{code} {edges[code - 1]:.3f} {figures['inl'][code - 1]:.3f} {dnl} {edge_owner(code)}\n")
+
+    print(f"pitch_lsb = {pitch:.4f}")
+    print(f"dnl_min_lsb = {figures['dnl'].min():.3f}")
+    print(f"dnl_max_lsb = {figures['dnl'].max():.3f}")
+    print(f"inl_max_abs_lsb = {np.abs(figures['inl']).max():.3f}")
+    # threshold error of each comparator at the edges it sets, against a straight line through the end edges
+    line = edges[0] + (edges[-1] - edges[0]) * np.arange(63) / 62.0
+    error = edges - line
+    for name in ("cs", "c0", "c1", "c2", "fs", "f1", "f0f2"):
+        owned = [code - 1 for code in range(1, 64) if edge_owner(code) == name]
+        worst = max(owned, key=lambda index: abs(error[index]))
+        print(f"edge_error_lsb_{name} = {np.mean(error[owned]):.3f} mean, {error[worst]:.3f} at code {worst + 1}")
+    print(f"cpu_s_per_conversion = {cpu / (LINEARITY_SEGMENTS * (length + 1)):.2f}")
+
+
 def sleep_forcing(corner, start, stop):
     # Bench-only loads pull the top plates, flash inputs, ladder taps and
     # bootstrap capacitor plates to VSS, the state of a long sleep (harsher for
@@ -448,9 +494,10 @@ def run_wake(corner):
     codes = search(corner)
     started = cpu_seconds()
 
-    # The steady code comes from three conversions that are registered well before pd rises. The
-    # conversion registered at the edge where pd rises races the power-down gate, so it is not read.
-    awake, steady_reads, asleep = 5, 3, 6
+    # The steady code comes from the second to the fourth conversion. The first still settles from the
+    # operating point (31 for an input in code 32 at ff_hot), and the conversion registered at the edge
+    # where pd rises races the power-down gate.
+    awake, steady_reads, asleep = 6, 3, 6
     pd_rise = period_start(awake)
     release = pd_rise + asleep * PERIOD
     first_checked = int(np.ceil((release + 50e-9 - sample_time(0)) / PERIOD))
@@ -488,6 +535,8 @@ def main():
     try:
         if sys.argv[1] == "wake":
             run_wake(corner)
+        elif sys.argv[1] == "linearity":
+            run_linearity(corner)
         else:
             run_record(corner, sys.argv[1])
     except (SimulationError, RecordError, BenchError) as error:

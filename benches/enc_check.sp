@@ -9,7 +9,6 @@
 .include ../../netlist/aoi22_2.spice
 .include ../../netlist/tg_1.spice
 .include ../../netlist/tinv_1.spice
-.include ../../netlist/delay.spice
 .include ../../../spice/enc.spice
 
 .param hi={vddd}

@@ -166,10 +166,11 @@ Output register
 ---------------
 
 The encoder registers the eight raw decisions (``dp`` of each comparator)
-in pulsed latches and encodes the code after them. The write pulse comes a
-``delay`` cell after ck, so a fine flash decision that arrives after the
-rising clk_s is still taken. The decisions are held until the buffered
-rails reset, about 0.5 ns after the pulse closes at every corner. A rail
+in pulsed latches and encodes the code after them. The write pulse closes
+about 0.6 ns after clk_s rises at ss_cold, so a fine flash decision that
+arrives after the rising clk_s is still taken, and the decisions are held
+until the buffered rails reset, 0.67 to 1.0 ns after the pulse closes
+(enc_check at the three corners). A rail
 that rises while a latch is open therefore moves one registered decision,
 never part of the encoding, and a comparator that has not decided reads
 as below. The encoding uses each registered decision and its inverse only.
@@ -378,7 +379,7 @@ levels, through which every code passes, because the top taps sit at
 0.49 V at ss and 1.08 V, where a pass device has little overdrive. The
 refresh switches are 6 um.
 
-A code change settles within two periods but not within the 2.8 ns reset
+A code change settles within two periods but not within the 2.2 ns reset
 of the coarse sign that follows it. The trim-path bench
 (``make bench BENCH=trimpath``) sweeps one comparator's code over its 32
 values and then steps it through a binary search, with the code changing
@@ -398,8 +399,8 @@ seq and enc are hand-written subcircuits (``spice/seq.spice``,
 ``spice/enc.spice``) over gate leaf cells drawn in xschem: inverters,
 NAND, NOR, AOI and OAI gates, a tristate inverter, a transmission gate and
 a tie cell, each in one size. Every clock input meets its power-down gate
-first. seq holds 296 MOS devices with its ready gates and enc 150 with its
-decision register, and the rail buffers add 64, so adc_core holds 1443.
+first. seq holds 296 MOS devices with its ready gates and enc 146 with its
+decision register, and the rail buffers add 64, so adc_core holds 1439.
 
 The encoder's d3 select once took two transmission gates driven by dp0 and
 dn0. While the decisions reset, both rails are low and both PMOS devices

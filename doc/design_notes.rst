@@ -848,13 +848,84 @@ short path and not the other through a long one, which gives a code off
 by more than one LSB. An undecided fine comparator also read as high in
 some bits (through its low dn rail) and as low in others.
 
-The encoder now registers the eight raw decisions first, a delay cell
-after ck, and encodes the registered decisions and their inverses only.
+The encoder now registers the eight raw decisions first and encodes the
+registered decisions and their inverses only.
 In the first cut the latch nodes drove the encoding gates directly, and
 enc_check at tt gave five codes that were exact complements of the
 expected ones (57 read as 6): the latch of the coarse sign could not flip
 its 10 fF of gates through its transmission gate within the pulse. Each
 latch node now drives one inverter. enc_check gives no wrong code at tt,
 ss_cold and ff_hot, with the rails held for the buffer's reset time of
-each corner, and 240 to 307 ps between the closing of the pulse and the
-fall of the rails.
+each corner. A delay cell before the write pulse, tried first to give the
+fine flash more time, left only 76 ps between the closing of the pulse
+and the reset of the coarse sign's rails at ss_cold (make budget), while
+the fine flash had 1.5 ns to spare, so it was taken out. enc_check now
+gives 0.67 to 1.0 ns between the closing of the pulse and the fall of the
+rails.
+
+Comparator memory through the integration-node reset
+----------------------------------------------------
+
+The integration nodes xn and xp were reset by 0.2 um / 0.3 um PMOS
+devices. With the roughly 20 fF of wiring that the drawn array adds to
+each node, the 2.2 ns reset of the retimed clock did not bring them back
+to VDD. At the next strobe the node that the last decision had pulled
+lower was still the lower one, so the comparator started each conversion
+partly decided towards its previous result. On the extracted array at
+ss_cold, inputs of +1 and +1.5 mV after a high decision were decided
+wrong.
+
+``benches/cmp_memory.sp`` measures it on one comparator with 20 fF
+estimated on xn and xp, at the converter's reset timing and with the
+strobe through the sequencer's strobe gates. Conversions alternate
+between a preset of plus or minus 30 mV and a probe that steps by 0.1 mV,
+and the deck prints the trip point after high and after low presets.
+
+============ ================ ================ ==============
+corner       shift, 0.2/0.3   shift, 0.5/0.13  1 mV decision
+============ ================ ================ ==============
+tt           1.9 mV           below 0.1 mV     0.866 to 0.734 ns
+ss_cold      6.5 mV           below 0.1 mV     0.991 to 1.081 ns
+ff_hot       0.3 mV           below 0.1 mV     0.620 to 0.614 ns
+============ ================ ================ ==============
+
+At ss_cold the old devices left xn and xp up to 119 mV below VDD and
+13.9 mV apart at the strobe, and the new ones 1.7 mV and 0.23 mV. The old
+comparator looked faster at a fixed 1 mV input only because its nodes
+started partly discharged, and after a high decision it decided that
+input wrong. Measured 1 mV above each trip point, the new reset costs 8 to
+11 ps at ss_cold. A sweep at ss_cold left 0.9 mV of shift at 0.3 um and
+none from 0.4 um up, with the decision slowing again beyond 0.5 um from
+the added junction capacitance. The drawn array uses the same sizes and
+stays DRC and LVS clean (``signoff run signoff/cmp_array.toml``), and its
+extracted coverage is 28.0, 27.3 and 18.9 mV at tt, ss_cold and ff_hot.
+All other figures here are from the schematic (``make check
+DECK=cmp_memory``).
+
+Trim-path settling with the shorter reset
+-----------------------------------------
+
+The retimed clock cuts the coarse sign's reset from 2.8 to 2.2 ns, and the
+hold capacitor of a trim gate is refreshed only during the reset. The
+trim-path bench (``signoff sim signoff/adc.toml trimpath``, schematic) now
+leaves a binary-search step 1.22, 2.05 and 0.93 of a code short at the
+first strobe at tt, ss_cold and ff_hot, and 0.14, 0.46 and 0.07 of a code
+at the second, against 0.94, 1.65, 0.68 and 0.09, 0.30, 0.04 before. The
+second strobe, which the calibration reads, misses its 0.1 at tt as well
+now. Three changes were tried at ss_cold on copies of the netlist:
+
+================================================ ======== ========
+trim path                                        first    second
+================================================ ======== ========
+as built (6 um leaves, 12 um upper levels)       2.05     0.46
+selector devices twice as wide                   1.66     0.26
+selector devices four times as wide              1.78     0.40
+twice as wide, trim string at half resistance    1.22     0.16
+================================================ ======== ========
+
+Wider devices add junction capacitance on the taps and the selected net
+faster than they cut resistance, and halving the trim string costs about
+0.18 mW at tt and still misses 0.1. None of them was adopted, and the rows
+stay open with their figures. The refresh switch inside the comparator
+and the 180 fF hold capacitor are the rest of the time constant, and both
+belong to the drawn array, which is redrawn next.

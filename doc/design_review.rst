@@ -392,6 +392,11 @@ changed plan.
      - blocks the ramp and wake rows
      - Each later strobe is held inside the IP until the comparators before it have decided, plus a delay for the sequencer and the settling after them (reasons in the design). A ramp sample close to a sign comparator's trip point is too likely for an error-rate argument.
      - ramp and wake rows at every corner
+   * - D4
+     - The integration nodes xn and xp, reset by 0.2 um / 0.3 um PMOS devices, carry about 20 fF of extracted wiring and sit up to 37 mV below VDD at the next strobe, so the comparator starts partly decided towards its last decision.
+     - blocks the ramp at ss_cold
+     - MSXN and MSXP are 0.5 um / 0.13 um in the schematic and the drawn array. With 20 fF estimated on each node, the trip-point shift between after-high and after-low decisions falls from 1.9, 6.5 and 0.3 mV at tt, ss_cold and ff_hot to below the 0.1 mV grid step at each. A 1 mV decision 1 mV above the trip point costs 8 to 11 ps more at ss_cold. The deck has not yet run on the extracted array.
+     - make check DECK=cmp_memory at each corner (schematic), signoff/cmp_array.toml (DRC, LVS)
    * - D5
      - The drawn latch carries four times its own wiring, and the extracted trim covers only 28.0, 28.0 and 18.9 mV.
      - blocks the extracted trim rows
@@ -435,7 +440,7 @@ changed plan.
    * - T1
      - With the fine flash strobe 1.3 ns before the rising clk_s, a half-LSB fine decision at ss_cold arrives about when the code is registered, and a rail rising while the code latches are open tears the code through encoder paths of different depth.
      - blocks the ramp row at ss_cold
-     - The encoder registers the eight raw decisions on a pulse a delay cell after ck and encodes after the register, from each decision and its inverse only.
+     - The encoder registers the eight raw decisions and encodes after the register, from each decision and its inverse only. The register closes 0.6 ns after clk_s rises at ss_cold, 1.5 ns after a half-LSB fine flash decision, and the rails hold 0.67 to 1.0 ns longer.
      - make budget (register slack), make check DECK=enc_check at each corner, ramp rows
    * - T2
      - Reading the decisions 20 ps before the rising clk_s misses a fine flash decision held back by chained near-trip decisions in the calibration zero state.
@@ -460,7 +465,7 @@ changed plan.
    * - T6
      - The added devices were understated.
      - costs CPU time
-     - adc_core holds 1443 MOS devices. The converter benches printed 14.0 s a conversion at tt and 12.6 s at ss_cold.
+     - adc_core holds 1439 MOS devices. The converter benches printed 14.0 s a conversion at tt and 12.6 s at ss_cold.
      - cpu_s_per_conversion of every converter bench
    * - T7
      - Decisions that stay high into the next track could move the bottom plates during sampling.

@@ -1,14 +1,13 @@
 .subckt enc ck dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 d5 d4 d3 d2 d1 d0 vddd vss
 
 * WRITE PULSE
-* The pulse comes a delay cell after the rising edge of ck, so a fine flash decision of a small input
-* still arrives before it closes, and three minimum stages set its width of about 0.12 ns at tt. The
-* decisions hold until about 0.5 ns after their strobes fall at 10.5 ns, well after the pulse.
-xlate ck ckl vddd vss delay
-xckd1 ckl ckd1 vddd vss inv_1
+* Three minimum stages after the rising edge of ck set a pulse of about 0.15 ns at tt. It closes about
+* 0.6 ns after clk_s rises at ss_cold, and the decisions hold until 0.5 to 1.1 ns after their strobes
+* fall at 10.5 ns, so a fine flash decision that arrives after the rising clk_s is still taken.
+xckd1 ck ckd1 vddd vss inv_1
 xckd2 ckd1 ckd2 vddd vss inv_1
 xckd3 ckd2 ckd3 vddd vss inv_1
-xpb ckl ckd3 pb vddd vss nand2_4
+xpb ck ckd3 pb vddd vss nand2_4
 xp pb p vddd vss inv_4
 
 * DECISION REGISTER

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from adc.measure import RecordError, as_codes, ramp_figures, sndr_db, supply_power_mw, wake_figures
+from adc.measure import RecordError, as_codes, code_edges, edge_owner, linearity, ramp_figures, sndr_db, supply_power_mw, wake_figures
 
 N = 128
 CYCLES = 63
@@ -305,3 +305,72 @@ def test_wake_rejects_garbled_codes(bad):
         wake_figures(bad, [40] * 10)
     with pytest.raises(RecordError):
         wake_figures([40] * 3, bad if bad is None else bad * 4)
+
+
+# LINEARITY
+
+def slow_ramp(edges, count=512, first=-1.0, last=65.0):
+    """Codes of a ramp through a converter with the given lower edges of codes 1 to 63."""
+    levels = np.linspace(first, last, count)
+    return np.searchsorted(np.asarray(edges), levels, side="right")
+
+
+def test_edges_of_an_ideal_converter():
+    edges = code_edges(slow_ramp(np.arange(1.0, 64.0)), 512, -1.0, 65.0)
+    assert np.allclose(edges, np.arange(1.0, 64.0), atol=0.5 * 66 / 511 + 1e-9)
+
+
+def test_edges_follow_one_shifted_edge_in_either_direction():
+    for shift in (0.5, -0.5):
+        edges = np.arange(1.0, 64.0)
+        edges[31] += shift
+        found = code_edges(slow_ramp(edges), 512, -1.0, 65.0)
+        assert found[31] - 32.0 == pytest.approx(shift, abs=66 / 511)
+        figures = linearity(found)
+        assert figures["dnl"][30] == pytest.approx(shift, abs=2 * 66 / 511)
+        assert figures["dnl"][31] == pytest.approx(-shift, abs=2 * 66 / 511)
+        assert figures["inl"][31] == pytest.approx(shift, abs=66 / 511)
+
+
+def test_edges_of_a_missing_code_coincide():
+    edges = np.arange(1.0, 64.0)
+    edges[20] = edges[21]
+    figures = linearity(code_edges(slow_ramp(edges), 512, -1.0, 65.0))
+    assert figures["dnl"][20] == pytest.approx(-1.0, abs=2 * 66 / 511)
+
+
+def test_inl_holds_a_gain_error():
+    edges = 1.02 * np.arange(1.0, 64.0)
+    figures = linearity(code_edges(slow_ramp(edges, last=66.0), 512, -1.0, 66.0))
+    assert figures["inl"][-1] == pytest.approx(0.02 * 63, abs=67 / 511)
+    assert figures["inl"][0] == pytest.approx(0.02, abs=67 / 511)
+
+
+def test_edges_reject_a_ramp_that_misses_the_ends():
+    with pytest.raises(RecordError):
+        code_edges(slow_ramp(np.arange(1.0, 64.0), first=2.0), 512, 2.0, 65.0)
+    with pytest.raises(RecordError):
+        code_edges(slow_ramp(np.arange(1.0, 64.0), last=60.0), 512, -1.0, 60.0)
+
+
+def test_edges_reject_a_truncated_or_garbled_record():
+    codes = slow_ramp(np.arange(1.0, 64.0))
+    with pytest.raises(RecordError):
+        code_edges(codes[:-1], 512, -1.0, 65.0)
+    garbled = codes.astype(float)
+    garbled[100] = np.nan
+    with pytest.raises(RecordError):
+        code_edges(garbled, 512, -1.0, 65.0)
+    with pytest.raises(RecordError):
+        linearity(np.arange(1.0, 63.0))
+
+
+@pytest.mark.parametrize("code, owner", [(32, "cs"), (40, "c0"), (24, "c0"), (48, "c1"), (8, "c2"), (56, "c2"),
+                                         (36, "fs"), (4, "fs"), (34, "f1"), (30, "f1"), (33, "f0f2"), (63, "f0f2")])
+def test_each_edge_has_its_comparator(code, owner):
+    assert edge_owner(code) == owner
+
+
+def test_code_zero_has_no_edge():
+    with pytest.raises(RecordError):
+        edge_owner(0)

@@ -66,8 +66,10 @@ Other targets, outside CI:
 | --- | --- |
 | `make layout` | draws the comparator array with `layout/cmp_array.tcl` in Magic (build/layout) and writes its LVS netlist |
 | `make plot` | draws `doc/cmp_array.png` from the array's GDS |
-| `make check DECK=frontend CORNER=ff_hot` | one block check deck at one corner (front end, comparator decision, logic, calibration zero, wake) |
-| `make metastable CORNER=tt` | a converter held at the trip point of c0 by bisection of its DC input, with the codes half an LSB either side and any DAC group left at mid-rail |
+| `make check DECK=frontend CORNER=ff_hot` | one block check deck at one corner (front end, comparator decision and memory, logic, calibration zero, wake) |
+| `make metastable CORNER=ss_cold COMPARATOR=cs` | a converter held at the trip point of one comparator (cs, c0 or fs) by bisection of its DC input, with the codes half an LSB either side and any DAC group left at mid-rail |
+| `make budget CORNER=ss_cold` | the timing budget of every strobe interval on the converter after its own trim search: decision, sequencer delay, settling to a quarter LSB, slack, and the output register's setup and hold |
+| `make linearity CORNER=tt` | a slow ramp of 512 conversions after the converter's own trim search, with every code edge within 1/8 LSB, DNL, INL and each comparator's edge error (edges in build/linearity/CORNER/edges.txt) |
 | `make crossings` | each block's shortest bench at the five crossings of supply, temperature and passives, two ngspice processes at a time, about 70 minutes; writes `doc/crossings.rst` and fails on any miss |
 
 The CI run of 78302df took about 52 minutes of wall time on eight cores (sign-off 3078 s, of which the converter's configuration 2868 s for its rows and 159 s for the planted crossed-tap fault), within the project's 60-minute aim and still over the specification's 30-minute aim. A second run, of 804103b (the same circuit and benches after a tidy-up of the converter bench's code), gave the same figures and took about 62 minutes (sign-off 3707 s), so the machine's own speed moves the wall time by about a fifth and the 60-minute aim is not held with margin. Each converter bench simulates about 1285 MOS devices, first for a trim search of 50 calibration periods (about 1100 CPU seconds, in ngspice's pipe mode) and then for its record in eight parallel segments. Four of them (one sndr and three ramps) run beside three wake runs, eleven trim runs, the trim-path bench and the planted crossed-tap fault on it, so the record segments load the eight cores about four times over. The trim bench's eight mismatch samples measure only the end codes, which their rows judge. The kickback bench has no row yet, so sign-off does not run it.
@@ -78,10 +80,10 @@ The project uses the IHP SG13G2 kit installed under `$PDK_ROOT` (`/opt/pdk/ihp-s
 
 | folder | contents |
 | --- | --- |
-| cells | xschem leaf cells: cmp, tapsel5, trim_ladder, fine_ladder, bootsw, foldsw, dac_driver, cdac, and the gate cells of the logic (inverters, NAND, NOR, AOI, OAI, tristate inverter, transmission gate, tie cell) |
+| cells | xschem leaf cells: cmp, railbuf (the buffer of a decision rail), delay (the ready delay of a held strobe), tapsel5, trim_ladder, fine_ladder, bootsw, foldsw, dac_driver, cdac, and the gate cells of the logic (inverters, NAND, NOR, AOI, OAI, tristate inverter, transmission gate, tie cell) |
 | spice | the levels above them: seq, enc, cmp_array, dac, adc_core |
-| benches | converter benches (sndr, ramp, wake), the trim, trim-path and kickback benches, the trim span bench of the extracted array, the power-down deck, the metastability deck and the block check decks |
-| adc | measurement code: SNDR, code density, trim figures, metastability checks |
+| benches | converter benches (sndr, ramp, wake, and the slow linearity ramp outside CI), the trim, trim-path and kickback benches, the trim span bench of the extracted array, the power-down deck, the metastability and timing-budget scripts and the block check decks |
+| adc | measurement code: SNDR, code density, code edges with DNL and INL, wake and power figures, trim figures, metastability checks |
 | layout | the Magic Tcl script of the comparator array |
 | scripts | corner headers for decks run outside signoff, the crossings runner, the layout picture, and scripts/draw, which still writes dac_driver, cdac, fine_ladder, tapsel5 and trim_ladder from device tables |
 | tests | pytest cases of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
