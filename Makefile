@@ -81,36 +81,30 @@ check: netlists header
 	cd build/check/$(CORNER) && ngspice -b $(abspath benches/$(DECK).sp) > $(DECK).log 2>&1
 	grep -E '^[a-z_0-9.]+ = ' build/check/$(CORNER)/$(DECK).log
 
+# A converter script outside signoff in its own run folder, with the corner's header and every leaf cell.
+# $(1) is the run folder and $(2) the script with its arguments.
+define outside_signoff
+	mkdir -p $(1)
+	cp build/dev/.spiceinit $(1)/
+	vdd=$$(sed -n 's/^\.param vdd=\([0-9.]*\).*/\1/p' build/dev/header_$(CORNER).spice); \
+	SIGNOFF_DIR=$(abspath $(1)) SIGNOFF_HEADER=$(abspath build/dev/header_$(CORNER).spice) \
+	SIGNOFF_NETLIST=$(abspath build/dev/cells.spice) SIGNOFF_VDD=$$vdd SIGNOFF_CORNER=$(CORNER) \
+	python3 $(2) > $(1)/run.log
+	cat $(1)/run.log
+endef
+
 # Converter held at the trip point of one comparator (cs, c0 or fs), at mid trim codes, outside CI
 COMPARATOR ?= c0
 metastable: netlists header build/dev/cells.spice
-	mkdir -p build/metastable/$(CORNER)_$(COMPARATOR)
-	cp build/dev/.spiceinit build/metastable/$(CORNER)_$(COMPARATOR)/
-	vdd=$$(sed -n 's/^\.param vdd=\([0-9.]*\).*/\1/p' build/dev/header_$(CORNER).spice); \
-	SIGNOFF_DIR=$(abspath build/metastable/$(CORNER)_$(COMPARATOR)) SIGNOFF_HEADER=$(abspath build/dev/header_$(CORNER).spice) \
-	SIGNOFF_NETLIST=$(abspath build/dev/cells.spice) SIGNOFF_VDD=$$vdd SIGNOFF_CORNER=$(CORNER) \
-	python3 benches/metastable.py $(COMPARATOR) > build/metastable/$(CORNER)_$(COMPARATOR)/metastable.log
-	cat build/metastable/$(CORNER)_$(COMPARATOR)/metastable.log
+	$(call outside_signoff,build/metastable/$(CORNER)_$(COMPARATOR),benches/metastable.py $(COMPARATOR))
 
 # Timing budget of every strobe interval on the converter at one corner, after its own trim search, outside CI
 budget: netlists header build/dev/cells.spice
-	mkdir -p build/budget/$(CORNER)
-	cp build/dev/.spiceinit build/budget/$(CORNER)/
-	vdd=$$(sed -n 's/^\.param vdd=\([0-9.]*\).*/\1/p' build/dev/header_$(CORNER).spice); \
-	SIGNOFF_DIR=$(abspath build/budget/$(CORNER)) SIGNOFF_HEADER=$(abspath build/dev/header_$(CORNER).spice) \
-	SIGNOFF_NETLIST=$(abspath build/dev/cells.spice) SIGNOFF_VDD=$$vdd SIGNOFF_CORNER=$(CORNER) \
-	python3 benches/budget.py > build/budget/$(CORNER)/budget.log
-	cat build/budget/$(CORNER)/budget.log
+	$(call outside_signoff,build/budget/$(CORNER),benches/budget.py)
 
 # Slow ramp of 512 conversions after the converter's own trim search, with every code edge, DNL and INL, outside CI
 linearity: netlists header build/dev/cells.spice
-	mkdir -p build/linearity/$(CORNER)
-	cp build/dev/.spiceinit build/linearity/$(CORNER)/
-	vdd=$$(sed -n 's/^\.param vdd=\([0-9.]*\).*/\1/p' build/dev/header_$(CORNER).spice); \
-	SIGNOFF_DIR=$(abspath build/linearity/$(CORNER)) SIGNOFF_HEADER=$(abspath build/dev/header_$(CORNER).spice) \
-	SIGNOFF_NETLIST=$(abspath build/dev/cells.spice) SIGNOFF_VDD=$$vdd SIGNOFF_CORNER=$(CORNER) \
-	python3 benches/converter.py linearity > build/linearity/$(CORNER)/linearity.log
-	cat build/linearity/$(CORNER)/linearity.log
+	$(call outside_signoff,build/linearity/$(CORNER),benches/converter.py linearity)
 
 # Shortest bench of every block at the crossings, outside CI, two ngspice processes at a time.
 # The report writes doc/crossings.rst and build/crossings/summary.csv, and fails on any miss.

@@ -57,9 +57,13 @@ SINE_CYCLES = 63
 RECORD = 128
 SINE_AMPLITUDE_LSB = 31.4
 
-# The record runs as parallel segments, each with its own warm-up period,
+# The record runs as parallel segments, each with its own warm-up periods,
 # because one segment of 128 conversions outlasts CI at about 40 s a period.
 SEGMENTS = 8
+# The first conversion after the operating point still settles: at tt it read 31 at 32.26 LSB where a
+# slow ramp puts the edge of code 32 at 32.13 LSB, and the wake bench's first conversion at ff_hot read
+# 31 for an input in code 32, while later ones read 32.
+WARMUP = 3
 
 # Slow ramp for the code edges, outside CI: a pitch of 66/511 LSB places every edge within 1/8 LSB.
 LINEARITY_RECORD = 512
@@ -403,25 +407,26 @@ def run_record(corner, kind):
     for segment in range(SEGMENTS):
         first = segment * length
         if kind == "sndr":
-            source = sine_input(corner, 1, first)
+            source = sine_input(corner, WARMUP, first)
         else:
             pitch = 66.0 / (RECORD - 1)
-            source = ramp_input(corner, 1, length, -1.0 + first * pitch, -1.0 + (first + length - 1) * pitch)
-        measures = code_measures(1, length) + power_measures(1, 1 + length) + common_mode_measures("conv", 1)
-        text = deck(corner, source, length + 1, trim_pins(corner, codes), measures=measures)
+            source = ramp_input(corner, WARMUP, length, -1.0 + first * pitch, -1.0 + (first + length - 1) * pitch)
+        measures = code_measures(WARMUP, length) + power_measures(WARMUP, WARMUP + length) + \
+            common_mode_measures("conv", WARMUP)
+        text = deck(corner, source, length + WARMUP, trim_pins(corner, codes), measures=measures)
         runs.append(Run(corner, f"{kind}{segment}", text, measures))
 
     record, powers, values = [], [], []
     for run in runs:
         values.append(run.values())
-        record += read_codes(corner, values[-1], 1, length)
+        record += read_codes(corner, values[-1], WARMUP, length)
         powers.append(power_mw(corner, values[-1]))
     cpu = cpu_seconds() - started
     with open(os.path.join(corner.folder, "codes.txt"), "w") as handle:
         handle.write("\n".join(str(code) for code in record) + "\n")
 
     print(f"top_cm_conv_v = {common_mode(values[0], 'conv'):.4f}")
-    print(f"cpu_s_per_conversion = {cpu / (SEGMENTS * (length + 1)):.2f}")
+    print(f"cpu_s_per_conversion = {cpu / (SEGMENTS * (length + WARMUP)):.2f}")
     if kind == "sndr":
         print(f"power_mw = {np.mean(powers):.4f}")
         print(f"sndr_db = {sndr_db(as_codes(record, RECORD), SINE_CYCLES, RECORD):.3f}")
@@ -440,13 +445,13 @@ def run_linearity(corner):
     runs = []
     for segment in range(LINEARITY_SEGMENTS):
         first = segment * length
-        source = ramp_input(corner, 1, length, -1.0 + first * pitch, -1.0 + (first + length - 1) * pitch)
-        measures = code_measures(1, length)
-        text = deck(corner, source, length + 1, trim_pins(corner, codes), measures=measures)
+        source = ramp_input(corner, WARMUP, length, -1.0 + first * pitch, -1.0 + (first + length - 1) * pitch)
+        measures = code_measures(WARMUP, length)
+        text = deck(corner, source, length + WARMUP, trim_pins(corner, codes), measures=measures)
         runs.append(Run(corner, f"linearity{segment}", text, measures))
     record = []
     for run in runs:
-        record += read_codes(corner, run.values(), 1, length)
+        record += read_codes(corner, run.values(), WARMUP, length)
     cpu = cpu_seconds() - started
 
     edges = code_edges(record, LINEARITY_RECORD, -1.0, 65.0)
@@ -470,7 +475,7 @@ def run_linearity(corner):
         owned = [code - 1 for code in range(1, 64) if edge_owner(code) == name]
         worst = max(owned, key=lambda index: abs(error[index]))
         print(f"edge_error_lsb_{name} = {np.mean(error[owned]):.3f} mean, {error[worst]:.3f} at code {worst + 1}")
-    print(f"cpu_s_per_conversion = {cpu / (LINEARITY_SEGMENTS * (length + 1)):.2f}")
+    print(f"cpu_s_per_conversion = {cpu / (LINEARITY_SEGMENTS * (length + WARMUP)):.2f}")
 
 
 def sleep_forcing(corner, start, stop):

@@ -114,6 +114,41 @@ while its strobe is low, so the coarse sign has the shortest reset,
 (ss_cold) after the strobes, and must be low before track ends, because
 the sequencer gates its moves with ck only while clk_s is high.
 
+Timing budget
+-------------
+
+The budget of each interval at ss_cold comes from ``make budget
+CORNER=ss_cold``, which runs short converter decks (schematic, the
+whole adc_core with its own drivers and loads) with a DC input that puts
+half an LSB at the deciding comparator, and from the comparator decision
+deck for the 1 mV decision. Times run from the middle of the bench edge.
+The decision is taken at the buffered rail, the sequencer delay from the
+rail to the first fold or DAC group gate that moves, and the settling
+until the deciding node stays within a quarter LSB of its value at the
+next strobe. The slack runs from there to the gated strobe at half
+supply, which comes 0.14 to 0.17 ns after the bench edge when it is not
+held.
+
+============= ======== =========== ======== ========== ========= =======
+interval      input    decision,   decision sequencer  settling  slack
+                       half LSB    at 1 mV
+============= ======== =========== ======== ========== ========= =======
+hold          0.5 LSB  (none)      (none)   (none)     0.57 ns   0.28 ns
+coarse sign   0.5 LSB  1.10 ns     1.30 ns  0.26 ns    0.40 ns   0.32 ns
+coarse flash  24.5 LSB 1.11 ns     1.30 ns  0.19 ns    0.35 ns   0.59 ns
+fine sign     4.5 LSB  1.04 ns     1.30 ns  0.27 ns    0.26 ns   0.61 ns
+============= ======== =========== ======== ========== ========= =======
+
+The hold runs from the end of track to the settled top plates. The
+coarse flash row is the largest residue move (c2 at 3 VDD/8, 12 LSB). A
+1 mV decision takes 0.20 ns longer than half an LSB, which the coarse sign
+interval covers. A smaller input holds the strobes after it.
+
+The fine flash decides in the time left before the output register. At
+ss_cold a half-LSB fine flash decision (f1) takes 1.12 ns and arrives
+0.79 ns before the register closes, 0.63 ns after clk_s rises, and the
+coarse sign's rails reset 0.81 ns after that.
+
 Decision rails
 --------------
 

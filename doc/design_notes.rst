@@ -929,3 +929,18 @@ faster than they cut resistance, and halving the trim string costs about
 stay open with their figures. The refresh switch inside the comparator
 and the 180 fF hold capacitor are the rest of the time constant, and both
 belong to the drawn array, which is redrawn next.
+
+First conversion after the operating point
+------------------------------------------
+
+Each record segment starts from an operating point, which is not the
+periodic state of a converter that has been running. With one warm-up
+period, the ramp at tt (development run, schematic) read 31 for its
+conversion at 32.26 LSB, the first of a segment, while ``make linearity``
+at tt puts the lower edge of code 32 at 32.13 LSB, so code 32 went
+missing. The wake bench at ff_hot likewise read 31 in its first period and
+32 in every later one for an input in the middle of code 32. Every
+segment now runs three warm-up periods, and the wake bench takes its
+steady code from the second to the fourth conversion. A continuous record
+has not yet been compared with the segmented one (continuous_record in
+the pending list).
