@@ -81,7 +81,10 @@ samples at tt, most of it from the latch pair. Half of the tail current
 flows in the reference pair, so the signal pair divides the latch offset
 only weakly. With the present sizes the same design run gave 7.9 mV, and
 a 1 mV decision takes 0.61 ns at tt, 0.90 ns at ss_cold and 0.51 ns at
-ff_hot (schematic, one comparator with 5 fF on each rail).
+ff_hot (schematic, one comparator with 5 fF on each rail). Through the
+strobe gates, the rail buffer and the heaviest rail's load, and with the
+0.5 um integration-node resets, it takes 0.86, 1.30 and 0.69 ns from the
+bench edge (``make check DECK=cmp_decision``).
 
 Clocks
 ------
@@ -105,8 +108,10 @@ coarse fold and an 8-unit move, the coarse flash interval (2.1 ns) the
 residue move of up to 12 units, and the fine sign interval (2.0 ns) the
 fine fold and a one-unit move. The 0.7 ns from the end of track to the
 coarse sign covers the opening of the top-plate and input switches and the
-move of the bottom plates to the neutral pattern. Track at 2.0 ns settles
-a 49 MHz full-scale input within 0.1 LSB.
+move of the bottom plates to the neutral pattern. With a 2.0 ns track the
+front-end deck samples a 49 MHz full-scale input within 0.04 LSB at tt.
+At ss_cold it leaves 0.59 LSB, and 0.70 LSB with a 2.5 ns track, so the
+bandwidth of the bootstrapped switch sets that figure, not the track.
 
 The strobes fall 0.5 ns into the next period. Each comparator resets
 while its strobe is low, so the coarse sign has the shortest reset,
@@ -305,21 +310,21 @@ drivers, the largest voltage across a MIM capacitor, and the overshoot of
 the top plates and coarse flash inputs above VDD, over four periods. It
 also prints how long any gate-source or gate-drain voltage stays above
 1.45 V. The schematic gives these figures (``make check DECK=frontend`` at
-each corner):
+each corner, with the 2.0 ns track):
 
 ============================== ========= ========= =========
 figure                         tt        ss_cold   ff_hot
 ============================== ========= ========= =========
 bootsw gate oxide, V           1.56      1.44      1.66
-bootsw time over 1.45 V, ps    123       0         130
+bootsw time over 1.45 V, ps    123       0         131
 foldsw gate oxide, V           1.29      1.23      1.41
 driver gate oxide, V           1.27      1.16      1.37
-gate-bulk, V                   2.16      1.96      2.36
-junction, V                    2.16      1.96      2.36
-MIM capacitor, V               1.22      1.09      1.34
-top-plate overshoot, mV        71        58        74
-coarse flash overshoot, mV     83        71        96
-fold settling at 0.5 ns, LSB   0.0026    0.0078    0.0027
+gate-bulk, V                   2.14      1.94      2.33
+junction, V                    2.14      1.94      2.33
+MIM capacitor, V               1.20      1.08      1.32
+top-plate overshoot, mV        67        53        73
+coarse flash overshoot, mV     81        69        95
+fold settling at 0.5 ns, LSB   0.0045    0.0104    0.0040
 ============================== ========= ========= =========
 
 The bootsw figure is M8 for about 33 ps after each rising edge of en, while
@@ -362,8 +367,11 @@ calibration). This raises every presented threshold by 1/8 LSB, about half
 a trim step at the comparators, so that a binary search that ends up to
 one step below its target leaves the trip point centred on it. The fine
 reference ladder has 550 ohm segments, so that vcal takes the charge of the
-falling N unit and settles again before the coarse sign's strobe (260 uA at
-tt while calibration runs).
+falling N unit and settles again by the coarse sign's strobe at tt (260 uA
+at tt while calibration runs). At ss_cold, with the retimed clock, vcal is
+still 41 mV high at the bench edge of clk_cs, and the top plates carry
+3.5 mV at the gated strobe against the 1.9 mV they settle to (design
+notes, code edges after calibration).
 
 Trim path
 ---------

@@ -944,3 +944,40 @@ segment now runs three warm-up periods, and the wake bench takes its
 steady code from the second to the fourth conversion. A continuous record
 has not yet been compared with the segmented one (continuous_record in
 the pending list).
+
+Code edges after calibration
+----------------------------
+
+``make linearity`` runs a ramp of 512 conversions from 1 LSB below to
+1 LSB above full scale (a pitch of 0.129 LSB) after the converter's own
+trim search, and places every code edge from the count of conversions
+below it. These runs (schematic, commit 3e01bd8, with one warm-up period
+a segment of 32 conversions, before the warm-up became three) give:
+
+=============================== ================= =================
+figure                          tt                ss_cold
+=============================== ================= =================
+DNL                             -0.48 to +0.29    -0.61 to +0.29
+INL (against ideal edges)       0.53              0.45
+cs edge, from the end-point line +0.13            +0.39
+c0, c1, c2, worst edge          -0.22, -0.33,     -0.17, -0.18,
+                                -0.15             -0.28
+fs, f1, f0 and f2, worst edge   -0.12, -0.19,     +0.21, -0.19,
+                                +0.30             -0.29
+narrowest code                  32 (0.65 LSB)     32 (0.39 LSB)
+=============================== ================= =================
+
+The INL holds a gain error of about 1.2%: the edges spread from -0.39 LSB
+at code 1 to +0.39 LSB at code 63. Against the line through the end
+edges, the coarse sign sits 0.39 LSB high at ss_cold, with the f0/f2
+edge above it 0.22 LSB low, so code 32 is only 0.39 LSB wide there. In
+calibration at ss_cold, the top plates still carry 3.5 mV of differential
+at the coarse sign's gated strobe and settle to 1.9 mV (the planned raise
+of 1/8 LSB) only 0.1 ns later, because the c1 unit that falls to vcal
+at the end of the calibration zero pushes vcal 41 mV above its level,
+and the fine reference ladder recovers slowly at ss_cold. That accounts
+for about 0.1 LSB of the coarse sign's error. The rest is the trim step
+(a search leaves up to half a step either way) and the difference between
+the kicks of calibration and conversion (kickback_residue). Errors above
+0.15 LSB are not yet corrected at their cause, and each segment's first
+conversion, which read low in these runs, is in the figures.

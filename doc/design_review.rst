@@ -390,8 +390,8 @@ changed plan.
    * - D3
      - A late sign decision leaves the next flash reading its reset level, an error of eight codes.
      - blocks the ramp and wake rows
-     - Each later strobe is held inside the IP until the comparators before it have decided, plus a delay for the sequencer and the settling after them (reasons in the design). A ramp sample close to a sign comparator's trip point is too likely for an error-rate argument.
-     - ramp and wake rows at every corner
+     - Each later strobe is held inside the IP until the comparators before it have decided, plus a delay for the sequencer and the settling after them (reasons in the design). A ramp sample close to a sign comparator's trip point is too likely for an error-rate argument. In the CI run of f2e56d2 the ramp reads every code with no reversal and the wake bench no wrong code at tt, ss_cold and ff_hot. make metastable has not run at the trip points of cs and fs.
+     - ramp and wake rows at every corner (met), metastable_signs (pending)
    * - D4
      - The integration nodes xn and xp, reset by 0.2 um / 0.3 um PMOS devices, carry about 20 fF of extracted wiring and sit up to 37 mV below VDD at the next strobe, so the comparator starts partly decided towards its last decision.
      - blocks the ramp at ss_cold
@@ -430,12 +430,12 @@ changed plan.
    * - D11
      - The coarse sign's trimmed trip point sits 0.15 to 0.30 LSB above zero at tt, so code 32 is narrower than the ramp pitch.
      - costs margin, failed the ramp at tt and ff_hot
-     - Open. The ramp at tt now reads every code with code 32 hit once. The search prints each trip target at the comparator's own gated strobe. make linearity has not been built.
-     - linearity_curves (pending)
+     - Measured, not corrected. make linearity gives every code edge after calibration: against the line through the end edges the coarse sign sits 0.13 LSB high at tt and 0.39 LSB at ss_cold, where code 32 is 0.39 LSB wide. At ss_cold about 0.1 LSB of it comes from vcal, which the falling c1 unit still disturbs at the coarse sign's gated strobe. The search prints each trip target at the comparator's own gated strobe.
+     - make linearity at tt and ss_cold (design notes), threshold_errors (pending)
    * - D12
      - The CI wall time, the 15 s a conversion and the statement on feedback amplifiers and self-biased blocks were missing.
      - hides a failure
-     - Each unmet aim is in signoff/pending with its figure, and the design states why no block needs a stability or start-up row.
+     - Each unmet aim is in signoff/pending with its figure (the CI run of f2e56d2 took 38 minutes against 30), the 15 s a conversion at tt is met at 13.7 to 13.8 s, and the design states why no block needs a stability or start-up row.
      - .ci/run prints signoff/pending
    * - T1
      - With the fine flash strobe 1.3 ns before the rising clk_s, a half-LSB fine decision at ss_cold arrives about when the code is registered, and a rail rising while the code latches are open tears the code through encoder paths of different depth.
@@ -465,7 +465,7 @@ changed plan.
    * - T6
      - The added devices were understated.
      - costs CPU time
-     - adc_core holds 1439 MOS devices. The converter benches printed 14.0 s a conversion at tt and 12.6 s at ss_cold.
+     - adc_core holds 1439 MOS devices. The converter benches printed 13.7 to 13.8 s a conversion at tt and 12.1 to 14.2 s elsewhere in the CI run of f2e56d2, which took 38 minutes.
      - cpu_s_per_conversion of every converter bench
    * - T7
      - Decisions that stay high into the next track could move the bottom plates during sampling.
