@@ -11,7 +11,7 @@ CORNER ?= tt
 # mismatch samples of a bench run, 0 for the corner alone
 SAMPLES ?= 0
 
-.PHONY: all netlists header bench test signoff clean check draw metastable budget linearity crossings layout plot
+.PHONY: all netlists header bench test signoff clean check draw metastable budget linearity continuous crossings layout plot
 
 all: netlists header
 
@@ -105,6 +105,10 @@ budget: netlists header build/dev/cells.spice
 # Slow ramp of 512 conversions after the converter's own trim search, with every code edge, DNL and INL, outside CI
 linearity: netlists header build/dev/cells.spice
 	$(call outside_signoff,build/linearity/$(CORNER),benches/converter.py linearity)
+
+# The sndr bench's record in one continuous segment, to compare with the eight segments of CI
+continuous: netlists header build/dev/cells.spice
+	$(call outside_signoff,build/continuous/$(CORNER),benches/converter.py continuous)
 
 # Shortest bench of every block at the crossings, outside CI, two ngspice processes at a time.
 # The report writes doc/crossings.rst and build/crossings/summary.csv, and fails on any miss.

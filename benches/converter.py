@@ -402,11 +402,13 @@ def search(corner):
 def run_record(corner, kind):
     codes = search(corner)
     started = cpu_seconds()
-    length = RECORD // SEGMENTS
+    # The continuous record, outside CI, converts the sine of the sndr bench in one segment.
+    segments = 1 if kind == "continuous" else SEGMENTS
+    length = RECORD // segments
     runs = []
-    for segment in range(SEGMENTS):
+    for segment in range(segments):
         first = segment * length
-        if kind == "sndr":
+        if kind in ("sndr", "continuous"):
             source = sine_input(corner, WARMUP, first)
         else:
             pitch = 66.0 / (RECORD - 1)
@@ -426,8 +428,8 @@ def run_record(corner, kind):
         handle.write("\n".join(str(code) for code in record) + "\n")
 
     print(f"top_cm_conv_v = {common_mode(values[0], 'conv'):.4f}")
-    print(f"cpu_s_per_conversion = {cpu / (SEGMENTS * (length + WARMUP)):.2f}")
-    if kind == "sndr":
+    print(f"cpu_s_per_conversion = {cpu / (segments * (length + WARMUP)):.2f}")
+    if kind in ("sndr", "continuous"):
         print(f"power_mw = {np.mean(powers):.4f}")
         print(f"sndr_db = {sndr_db(as_codes(record, RECORD), SINE_CYCLES, RECORD):.3f}")
     else:

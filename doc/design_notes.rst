@@ -981,3 +981,17 @@ for about 0.1 LSB of the coarse sign's error. The rest is the trim step
 the kicks of calibration and conversion (kickback_residue). Errors above
 0.15 LSB are not yet corrected at their cause, and each segment's first
 conversion, which read low in these runs, is in the figures.
+
+Decisions at the sign comparators' trip points
+----------------------------------------------
+
+With the held strobes, ``make metastable CORNER=ss_cold COMPARATOR=cs``
+and ``COMPARATOR=fs`` (schematic, commit c2cb680 with mid trim codes,
+reltol 1e-4) held the DC input within 6 uV of each trip point, at
+0.110 LSB for the coarse sign and 4.490 LSB for the fine sign, and
+converted it for two periods after a warm-up period. Each code lay within
+1 LSB of the codes half an LSB either side (cs: 33 between 30 and 33 in
+both periods; fs: 35 and 36 between 35 and 37), both rails of the
+deciding comparator had resolved to the supplies, and no DAC group sat at
+mid-rail. The neighbours are several codes apart because the comparators
+are not trimmed in this deck.

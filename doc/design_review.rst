@@ -390,8 +390,8 @@ changed plan.
    * - D3
      - A late sign decision leaves the next flash reading its reset level, an error of eight codes.
      - blocks the ramp and wake rows
-     - Each later strobe is held inside the IP until the comparators before it have decided, plus a delay for the sequencer and the settling after them (reasons in the design). A ramp sample close to a sign comparator's trip point is too likely for an error-rate argument. In the CI run of f2e56d2 the ramp reads every code with no reversal and the wake bench no wrong code at tt, ss_cold and ff_hot. make metastable has not run at the trip points of cs and fs.
-     - ramp and wake rows at every corner (met), metastable_signs (pending)
+     - Each later strobe is held inside the IP until the comparators before it have decided, plus a delay for the sequencer and the settling after them (reasons in the design). A ramp sample close to a sign comparator's trip point is too likely for an error-rate argument. In the CI run of f2e56d2 the ramp reads every code with no reversal and the wake bench no wrong code at tt, ss_cold and ff_hot. At ss_cold, an input held within 6 uV of the trip point of cs and of fs gave codes within 1 LSB of their neighbours, resolved rails and no DAC group at mid-rail.
+     - ramp and wake rows at every corner (met), make metastable CORNER=ss_cold COMPARATOR=cs and fs (design notes)
    * - D4
      - The integration nodes xn and xp, reset by 0.2 um / 0.3 um PMOS devices, carry about 20 fF of extracted wiring and sit up to 37 mV below VDD at the next strobe, so the comparator starts partly decided towards its last decision.
      - blocks the ramp at ss_cold

@@ -40,7 +40,7 @@ The converter figures are from the schematic, in the sign-off run of `.ci/run` o
 | CPU time a conversion (adc_core 1439 MOS devices) | 15 s or less at tt (project aim) | 13.7 to 13.8 s at tt (ramp, sndr), 12.1 to 14.2 s elsewhere, with the eight cores loaded about four times over | every corner | CI run |
 | DNL and INL after calibration, 512-conversion ramp | (model rows) | DNL -0.48 to +0.29 LSB, INL 0.53 LSB; DNL -0.61 to +0.29 LSB, INL 0.45 LSB | tt; ss_cold | make linearity on 3e01bd8, one warm-up period a segment (design notes) |
 
-The timing budget of every strobe interval at ss_cold, from `make budget`, leaves 0.28 to 0.61 ns between the settled input of each interval and the gated strobe for a half-LSB decision (design). The drawn comparator array (`layout/cmp_array.tcl`, 7432 um2) is clean in KLayout's DRC deck and in Magic's default DRC style (Magic's full style flags 16 MIM.e markers, listed in `signoff/pending`), matches its schematic in netgen, and its planted crossed-finger fault is caught by LVS. Its latch outputs carry about 23 fF of wiring, so the extracted trim covers less than the schematic, and the array is not yet put back into the converter. The crossings of supply, temperature and passives are recorded on the [crossings page](doc/crossings.rst) from the run of 88a1fc8, before the rail buffers, the retimed clock and the held strobes, with nine misses in four blocks. The design notes give the causes, and everything that is unmet or not built yet is listed in `signoff/pending` with its reason.
+The timing budget of every strobe interval at ss_cold, from `make budget`, leaves 0.28 to 0.61 ns between the settled input of each interval and the gated strobe for a half-LSB decision (design). The drawn comparator array (`layout/cmp_array.tcl`, 7432 um2) is clean in KLayout's DRC deck and in Magic's default DRC style (Magic's full style flags 16 MIM.e markers, listed in `signoff/pending`), matches its schematic in netgen, and its planted crossed-finger fault is caught by LVS. Its latch outputs carry about 23 fF of wiring, so the extracted trim covers less than the schematic, and the array is not yet put back into the converter. The crossings of supply, temperature and passives are recorded on the [crossings page](doc/crossings.rst) from the run of 88a1fc8, before the rail buffers, the retimed clock and the held strobes, with nine misses in four blocks. A converter held within 6 uV of the trip point of cs and of fs at ss_cold gave codes within 1 LSB of their neighbours and no DAC group at mid-rail (design notes). The design notes give the causes, and everything that is unmet or not built yet is listed in `signoff/pending` with its reason.
 
 ## Running it
 
@@ -67,6 +67,7 @@ Other targets, outside CI:
 | `make check DECK=frontend CORNER=ff_hot` | one block check deck at one corner (front end, comparator decision and memory, logic, calibration zero, wake) |
 | `make metastable CORNER=ss_cold COMPARATOR=cs` | a converter held at the trip point of one comparator (cs, c0 or fs) by bisection of its DC input, with the codes half an LSB either side and any DAC group left at mid-rail |
 | `make budget CORNER=ss_cold` | the timing budget of every strobe interval on the converter after its own trim search: decision, sequencer delay, settling to a quarter LSB, slack, and the output register's setup and hold |
+| `make continuous CORNER=tt` | the sndr bench's record of 128 conversions in one continuous segment, to compare with the eight segments of CI (codes in build/continuous/CORNER/codes.txt) |
 | `make linearity CORNER=tt` | a slow ramp of 512 conversions after the converter's own trim search, with every code edge within 1/8 LSB, DNL, INL and each comparator's edge error (edges in build/linearity/CORNER/edges.txt) |
 | `make crossings` | each block's shortest bench at the five crossings of supply, temperature and passives, two ngspice processes at a time, about 70 minutes; writes `doc/crossings.rst` and fails on any miss |
 
