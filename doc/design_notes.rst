@@ -941,9 +941,13 @@ at tt puts the lower edge of code 32 at 32.13 LSB, so code 32 went
 missing. The wake bench at ff_hot likewise read 31 in its first period and
 32 in every later one for an input in the middle of code 32. Every
 segment now runs three warm-up periods, and the wake bench takes its
-steady code from the second to the fourth conversion. A continuous record
-has not yet been compared with the segmented one (continuous_record in
-the pending list).
+steady code from the second to the fourth conversion. ``make continuous
+CORNER=tt`` (schematic, commit aebc21c) then converted the sndr bench's
+128 conversions in one segment after the same three warm-up periods. Its
+codes equal those of the eight segments of the CI run of f2e56d2 at every
+one of the 128 conversions (36.29 dB both, 1.169 mW), so three warm-up
+periods leave no start-up error in the record at tt. The other corners
+have not been compared.
 
 Code edges after calibration
 ----------------------------

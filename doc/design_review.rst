@@ -420,8 +420,8 @@ changed plan.
    * - D9
      - The records are eight runs of sixteen conversions, so a start-up error that decays over several conversions is not measured.
      - hides a failure
-     - Partly. The continuous record of 128 conversions has not been run. In development runs the first conversion after the operating point read one code low (at tt a ramp segment's first conversion at 32.26 LSB read 31 where the slow ramp puts the edge of code 32 at 32.13 LSB, and at ff_hot the wake bench's first conversion read 31 for an input in code 32), so every segment now converts three warm-up periods before its record.
-     - continuous_record (pending), sndr and ramp rows
+     - Fixed at tt. In development runs the first conversion after the operating point read one code low (at tt a ramp segment's first conversion at 32.26 LSB read 31 where the slow ramp puts the edge of code 32 at 32.13 LSB, and at ff_hot the wake bench's first conversion read 31 for an input in code 32), so every segment now converts three warm-up periods before its record. One continuous record of 128 conversions at tt gives the same 128 codes as the eight segments of the CI run. The other corners have not been compared.
+     - make continuous CORNER=tt (design notes), sndr and ramp rows
    * - D10
      - The measurement tests missed eight planted errors, and the wake count and the power figure had no test.
      - hides a failure
