@@ -48,7 +48,7 @@ xwait_fs done_fs wait_fs vddd vss delay
 xrdy_fs wait_fs rdy_fs vddd vss inv_1
 
 * CONVERSION GATING
-* hv is taken from ck, because the decisions reset whenever ck rises.
+* hv is low while ck is high, because the decisions of the last conversion reset during track.
 xhv ck cal pd hv vddd vss nor3_1
 xspb dp0 hv spb vddd vss nand2_4
 xsp spb sp vddd vss inv_2
