@@ -25,7 +25,6 @@ NODES = {"top": ("top_n", "top_p"), "cf": ("cf_p", "cf_n"), "ff": ("ff_p", "ff_n
 MOVED = {"coarse_sign": ["fcs", "fcx"],
          "coarse_flash": [f"hb{side}_{group}" for side in "pn" for group in ("u4", "u2", "d4", "d2")],
          "fine_sign": ["ffs", "ffx"]}
-STROBE_NODE = {"clk_cs": "sk_cs", "clk_cf": "sk_cf", "clk_fs": "sk_fs", "clk_ff": "sk_ff"}
 FINE_INPUT_LSB = 6.5
 PERIODS = 3
 READ_PERIOD = 1
@@ -46,15 +45,12 @@ def rail_measures(corner, k, strobe):
             (f"rise_n{k}", f"when v(xadc.dn{k})={half} rise=1 {window}")]
 
 
-def interval_measures(corner, node, strobe_from, strobe_to):
+def interval_measures(corner, node, strobe_to):
     start = bench.period_start(READ_PERIOD)
     half = corner.vddd / 2
     target = bench_edge(strobe_to)
-    measures = [("final", f"find d_{node} at={target - bench.EDGE / 2:.4e}"),
-                ("strobe_to", f"when v(xadc.{STROBE_NODE[strobe_to]})={half} rise=1 from={start:.4e}")]
-    if strobe_from in STROBE_NODE:
-        measures.append(("strobe_from", f"when v(xadc.{STROBE_NODE[strobe_from]})={half} rise=1 from={start:.4e}"))
-    return measures
+    return [("final", f"find d_{node} at={target - bench.EDGE / 2:.4e}"),
+            ("strobe_to", f"when v(xadc.{bench.strobe_net(strobe_to)})={half} rise=1 from={start:.4e}")]
 
 
 def settle_time(corner, run, node, final, strobe_from, strobe_to):
@@ -75,13 +71,10 @@ class Deck:
     """One short converter deck at a DC input, kept open in ngspice's pipe mode for extra measures."""
 
     def __init__(self, corner, tag, level, codes, measures):
-        self.measures = measures
+        nets = [bench.strobe_net(clock) for clock in bench.STROBES] + ["xenc.p", "xenc.q6"]
+        nets += [f"dn{k}" for k in range(8)] + [net for moved in MOVED.values() for net in moved]
         text = bench.deck(corner, bench.dc_input(corner, level), PERIODS, bench.trim_pins(corner, codes),
-                          control=False)
-        nets = ["sk_cs", "sk_cf", "sk_fs", "sk_ff", "xenc.p", "xenc.q6"] + [f"dn{k}" for k in range(8)]
-        nets += sorted({net for moved in MOVED.values() for net in moved})
-        saved = " ".join(f"v(xadc.{net})" for net in nets)
-        text = text.replace(".save ", f".save {saved} ", 1)
+                          control=False, saves=nets)
         folder = bench.run_folder(corner, tag, text)
         self.spice = bench.Spice(folder, os.path.join(folder, "bench.log"))
         self.spice("source bench.sp")
@@ -125,7 +118,7 @@ def main():
     print(f"trim_codes = {' '.join(str(code) for code in codes)}")
 
     for name, level, k, strobe_from, node, strobe_to in INTERVALS:
-        measures = interval_measures(corner, node, strobe_from, strobe_to)
+        measures = interval_measures(corner, node, strobe_to)
         if k is not None:
             measures += rail_measures(corner, k, strobe_from)
         deck = Deck(corner, name, level, codes, measures)
@@ -133,7 +126,8 @@ def main():
             values = deck.values
             settled = settle_time(corner, deck, node, values["final"], strobe_from, strobe_to)
             if k is not None:
-                decided_at = bench_edge(strobe_from) + decision_time(values, k, strobe_from)
+                decided = decision_time(values, k, strobe_from)
+                decided_at = bench_edge(strobe_from) + decided
                 for net in MOVED[name]:
                     value = deck.measure(f"moved_{net}", f"when v(xadc.{net})={corner.vddd / 2} cross=1 "
                                                          f"from={decided_at:.4e}")
@@ -143,12 +137,11 @@ def main():
             deck.close()
         print(f"{name}_input_lsb = {level}")
         if k is not None:
-            decided = decision_time(values, k, strobe_from)
             moved = [values[f"moved_{net}"] for net in MOVED[name] if f"moved_{net}" in values]
             if not moved:
                 raise bench.SimulationError(f"{name}: no sequencer output moved after the decision")
             print(f"{name}_decision_ns = {decided * 1e9:.3f}")
-            print(f"{name}_sequencer_ns = {(min(moved) - bench_edge(strobe_from) - decided) * 1e9:.3f}")
+            print(f"{name}_sequencer_ns = {(min(moved) - decided_at) * 1e9:.3f}")
         print(f"{name}_settled_ns = {(settled - bench.period_start(READ_PERIOD)) * 1e9:.3f}")
         print(f"{name}_strobe_held_ns = {(values['strobe_to'] - bench_edge(strobe_to)) * 1e9:.3f}")
         print(f"{name}_slack_ns = {(values['strobe_to'] - settled) * 1e9:.3f}")
@@ -166,14 +159,14 @@ def main():
     deck = Deck(corner, "fine_flash", FINE_INPUT_LSB, codes, measures)
     deck.close()
     values = deck.values
-    decided = bench_edge("clk_ff") + decision_time(values, 6, "clk_ff")
+    decided = decision_time(values, 6, "clk_ff")
     resets = [values[name] for name in ("rail_resets", "rail_resets_p") if name in values]
     if "latch_closes" not in values or len(resets) != 1:
         raise bench.SimulationError("fine_flash: no register pulse or no rail reset of the coarse sign")
     print(f"fine_flash_input_lsb = {FINE_INPUT_LSB}")
-    print(f"fine_flash_decision_ns = {decision_time(values, 6, 'clk_ff') * 1e9:.3f}")
+    print(f"fine_flash_decision_ns = {decided * 1e9:.3f}")
     print(f"register_closes_ns = {(values['latch_closes'] - start) * 1e9:.3f}")
-    print(f"register_setup_slack_ns = {(values['latch_closes'] - decided) * 1e9:.3f}")
+    print(f"register_setup_slack_ns = {(values['latch_closes'] - bench_edge('clk_ff') - decided) * 1e9:.3f}")
     print(f"register_hold_slack_ns = {(resets[0] - values['latch_closes']) * 1e9:.3f}")
     return 0
 

@@ -85,6 +85,11 @@ class Corner:
         self.lsb = self.vdd / 64
 
 
+def strobe_net(clock):
+    """The gated strobe inside the IP that a bench clock of a comparator drives."""
+    return "sk" + clock[len("clk"):]
+
+
 def period_start(index):
     return START + index * PERIOD
 
@@ -209,7 +214,7 @@ def trim_pins(corner, codes):
         level_source("thr2", 0)
 
 
-def deck(corner, input_lines, periods, mode_lines, pd_lines=None, extra=None, measures=(), control=True):
+def deck(corner, input_lines, periods, mode_lines, pd_lines=None, extra=None, measures=(), control=True, saves=()):
     lines = [f"converter bench {corner.name}",
              f".include {corner.header}",
              f".include {corner.netlist}"]
@@ -239,8 +244,7 @@ def deck(corner, input_lines, periods, mode_lines, pd_lines=None, extra=None, me
 
     # the code of the last conversion is read 2 ns into the period after it
     stop = period_start(periods) + 2.5e-9
-    probes = sorted({f"v(xadc.{net})" for pair in INPUT_OF for net in pair} |
-                    {f"v(xadc.sk{name[3:]})" for name in STROBES})
+    probes = sorted({f"v(xadc.{net})" for pair in INPUT_OF for net in pair} | {f"v(xadc.{net})" for net in saves})
     saved = [f"v(d{b})" for b in range(6)] + [f"v(dec{k})" for k in range(8)] + probes
     lines += [TRAN_OPTIONS, ".save " + " ".join(saved) + " i(vdda) i(vddd)"]
     if not control:
@@ -349,7 +353,8 @@ def power_mw(corner, values):
 # TRIM SEARCH RUN
 
 def search(corner):
-    text = deck(corner, dc_input(corner, 0.0), CAL_PERIODS, search_pins(corner), control=False)
+    text = deck(corner, dc_input(corner, 0.0), CAL_PERIODS, search_pins(corner), control=False,
+                saves=[strobe_net(clock) for clock in STROBES])
     folder = run_folder(corner, "search", text)
     last = CAL_STEPS - 1
 
@@ -381,7 +386,7 @@ def search(corner):
         # each comparator's input where its own gated strobe crosses half the supply
         for k in range(8):
             after = period_start(HOLD * TRIM_BITS * STATE_OF[k] + 1)
-            strobe = f"v(xadc.sk{STROBE_OF[k][3:]})={corner.vddd / 2:.4f} rise=1 from={after:.4e}"
+            strobe = f"v(xadc.{strobe_net(STROBE_OF[k])})={corner.vddd / 2:.4f} rise=1 from={after:.4e}"
             plus, minus = INPUT_OF[k]
             measures += [(f"tp{k}", f"find v(xadc.{plus}) when {strobe}"),
                          (f"tn{k}", f"find v(xadc.{minus}) when {strobe}")]
@@ -399,33 +404,43 @@ def search(corner):
 
 # BENCHES
 
+def ramp_segment(corner, first, length, pitch):
+    """Input of a ramp segment from its first conversion, on a ramp from 1 LSB below code 0."""
+    return ramp_input(corner, WARMUP, length, -1.0 + first * pitch, -1.0 + (first + length - 1) * pitch)
+
+
+def convert_segments(corner, codes, tag, segments, length, source, extra_measures=()):
+    """Converts a record as parallel segments after their warm-up and returns its codes and each run's values."""
+    runs = []
+    for segment in range(segments):
+        measures = code_measures(WARMUP, length) + list(extra_measures)
+        text = deck(corner, source(segment * length), length + WARMUP, trim_pins(corner, codes), measures=measures)
+        runs.append(Run(corner, f"{tag}{segment}", text, measures))
+    record, values = [], []
+    for run in runs:
+        values.append(run.values())
+        record += read_codes(corner, values[-1], WARMUP, length)
+    with open(os.path.join(corner.folder, "codes.txt"), "w") as handle:
+        handle.write("\n".join(str(code) for code in record) + "\n")
+    return record, values
+
+
 def run_record(corner, kind):
     codes = search(corner)
     started = cpu_seconds()
     # The continuous record, outside CI, converts the sine of the sndr bench in one segment.
     segments = 1 if kind == "continuous" else SEGMENTS
     length = RECORD // segments
-    runs = []
-    for segment in range(segments):
-        first = segment * length
-        if kind in ("sndr", "continuous"):
-            source = sine_input(corner, WARMUP, first)
-        else:
-            pitch = 66.0 / (RECORD - 1)
-            source = ramp_input(corner, WARMUP, length, -1.0 + first * pitch, -1.0 + (first + length - 1) * pitch)
-        measures = code_measures(WARMUP, length) + power_measures(WARMUP, WARMUP + length) + \
-            common_mode_measures("conv", WARMUP)
-        text = deck(corner, source, length + WARMUP, trim_pins(corner, codes), measures=measures)
-        runs.append(Run(corner, f"{kind}{segment}", text, measures))
-
-    record, powers, values = [], [], []
-    for run in runs:
-        values.append(run.values())
-        record += read_codes(corner, values[-1], WARMUP, length)
-        powers.append(power_mw(corner, values[-1]))
+    if kind in ("sndr", "continuous"):
+        def source(first):
+            return sine_input(corner, WARMUP, first)
+    else:
+        def source(first):
+            return ramp_segment(corner, first, length, 66.0 / (RECORD - 1))
+    extra = power_measures(WARMUP, WARMUP + length) + common_mode_measures("conv", WARMUP)
+    record, values = convert_segments(corner, codes, kind, segments, length, source, extra)
+    powers = [power_mw(corner, value) for value in values]
     cpu = cpu_seconds() - started
-    with open(os.path.join(corner.folder, "codes.txt"), "w") as handle:
-        handle.write("\n".join(str(code) for code in record) + "\n")
 
     print(f"top_cm_conv_v = {common_mode(values[0], 'conv'):.4f}")
     print(f"cpu_s_per_conversion = {cpu / (segments * (length + WARMUP)):.2f}")
@@ -444,22 +459,12 @@ def run_linearity(corner):
     started = cpu_seconds()
     length = LINEARITY_RECORD // LINEARITY_SEGMENTS
     pitch = 66.0 / (LINEARITY_RECORD - 1)
-    runs = []
-    for segment in range(LINEARITY_SEGMENTS):
-        first = segment * length
-        source = ramp_input(corner, WARMUP, length, -1.0 + first * pitch, -1.0 + (first + length - 1) * pitch)
-        measures = code_measures(WARMUP, length)
-        text = deck(corner, source, length + WARMUP, trim_pins(corner, codes), measures=measures)
-        runs.append(Run(corner, f"linearity{segment}", text, measures))
-    record = []
-    for run in runs:
-        record += read_codes(corner, run.values(), WARMUP, length)
+    record, _ = convert_segments(corner, codes, "linearity", LINEARITY_SEGMENTS, length,
+                                 lambda first: ramp_segment(corner, first, length, pitch))
     cpu = cpu_seconds() - started
 
     edges = code_edges(record, LINEARITY_RECORD, -1.0, 65.0)
     figures = linearity(edges)
-    with open(os.path.join(corner.folder, "codes.txt"), "w") as handle:
-        handle.write("\n".join(str(code) for code in record) + "\n")
     with open(os.path.join(corner.folder, "edges.txt"), "w") as handle:
         handle.write("code edge_lsb inl_lsb dnl_lsb comparator\n")
         for code in range(1, 64):

@@ -37,10 +37,9 @@ def measures(periods):
 
 def start(corner, tag, level):
     wanted = measures(PERIODS)
+    saves = [f"dn{COMPARATOR}"] + [f"xdac.{plate}" for plate in PLATES]
     text = bench.deck(corner, bench.dc_input(corner, level), PERIODS, bench.trim_pins(corner, [MID_CODE] * 8),
-                      measures=wanted)
-    saved = f"v(xadc.dn{COMPARATOR}) " + " ".join(f"v(xadc.xdac.{plate})" for plate in PLATES)
-    text = text.replace(".save ", f".save {saved} ", 1)
+                      measures=wanted, saves=saves)
     return bench.Run(corner, tag, text, wanted)
 
 
