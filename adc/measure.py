@@ -110,11 +110,10 @@ def supply_power_mw(iavg_a, iavg_d, vdd, vddd):
 def wake_figures(before, after, centre=CODES // 2):
     """Codes around power-down against the steady code of the same DC input.
 
-    before holds the codes of the last conversions ahead of power-down, after
-    those of every conversion sampled from 50 ns to at least 150 ns after its
-    release. When the codes before power-down disagree there is no steady code,
-    so steady_code is -1, steady_distance is taken from the last conversion
-    before power-down and every code after release counts as wrong.
+    before holds the codes of conversions of a run that never slept, after
+    those of every conversion sampled from 50 ns to at least 150 ns after
+    power-down release. When the codes before power-down disagree there is no steady code,
+    so steady_code is -1, steady_distance is taken from the last of them and every code after release counts as wrong.
     """
     steady = code_array(before)
     woken = code_array(after)
@@ -131,6 +130,26 @@ def wake_figures(before, after, centre=CODES // 2):
         "steady_distance": code - centre,
         "wrong_codes": int(np.count_nonzero(woken != code)) if agrees else int(woken.size),
     }
+
+
+def wake_gate_errors(woken, settled, step):
+    """Settling error of each comparator's load-gate difference after waking, and the worst in tap steps.
+
+    woken and settled hold one (trim-side gate, tref-side gate) pair in volts for
+    each comparator, at its strobe in the first conversion 50 ns after power-down
+    release and in a run that never slept. The error is the woken difference of
+    the two gates less the settled one, since the trip point follows that
+    difference. step is the trim-tap step in volts.
+    """
+    woken, settled = np.asarray(woken, dtype=float), np.asarray(settled, dtype=float)
+    if woken.ndim != 2 or woken.shape[1:] != (2,) or woken.shape != settled.shape or woken.size == 0:
+        raise RecordError(f"gate pairs of shapes {woken.shape} and {settled.shape}, equal (N, 2) expected")
+    if not (np.all(np.isfinite(woken)) and np.all(np.isfinite(settled))):
+        raise RecordError("a gate voltage is not a finite number")
+    if not step > 0:
+        raise RecordError(f"tap step {step} V, positive expected")
+    errors = (woken[:, 0] - woken[:, 1]) - (settled[:, 0] - settled[:, 1])
+    return errors, float(np.max(np.abs(errors)) / step)
 
 
 def code_edges(record, length, first_lsb, last_lsb):

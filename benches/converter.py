@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from adc.measure import (RecordError, as_codes, code_edges, edge_owner, linearity, ramp_figures,  # noqa: E402
-                         sndr_db, supply_power_mw, wake_figures)
+                         sndr_db, supply_power_mw, wake_figures, wake_gate_errors)
 from trim import BenchError, Spice, read  # noqa: E402  (benches/trim.py)
 
 ROOT = os.getcwd()
@@ -485,51 +485,90 @@ def run_linearity(corner):
     print(f"cpu_s_per_conversion = {cpu / (LINEARITY_SEGMENTS * (length + WARMUP)):.2f}")
 
 
-def sleep_forcing(corner, start, stop):
-    # Bench-only loads pull the top plates, flash inputs, ladder taps and
-    # bootstrap capacitor plates to VSS, the state of a long sleep (harsher for
-    # the bootstrap capacitors, which their precharge switches keep charged).
-    # They are conductances that ramp with a window from start to stop and
-    # with pd itself, so they draw nothing at the operating point, close only
-    # once pd is high and open before pd falls. Hysteresis switches closed at
-    # the operating point stopped the ss_cold run at its first time point.
+# WAKE
+
+# The wake benches start from the deepest sleep: pd high from the operating point, with every analog node
+# at VSS, as leakage leaves the ladders, the comparators' hold capacitors and the bootstrap plates after a
+# long sleep. pd falls 1.9 ns after a rising clk_s, so that the conversion sampled five periods later is the
+# first 50 ns or more after the release, with the least time to recover.
+RELEASE_PERIOD = 2
+RELEASE_DELAY = 1.9e-9
+STEADY_READS = 3
+
+# Trim codes of the search at ss_cold on the schematic with one copy of each ladder string (cs c0 c1 c2 fs
+# f0 f1 f2). With them and that ladder a slow ramp put the edges of code 32 at +0.28 and +0.81 LSB, so a DC
+# input at +0.5 LSB sat 0.22 LSB above the lower edge, where a coarse sign whose trip point sits 0.22 LSB
+# higher after waking gives code 31.
+HELD_CODES = [17, 18, 17, 15, 15, 17, 15, 12]
+
+# Mean step of the 32 trim taps, 0.12 to 0.4577 VDD on the trim string, as a fraction of VDD
+TAP_STEP = (0.4577 - 0.1200) / 31
+
+
+def gate_nets():
+    """The trim-side and tref-side load gates of every comparator, each on its 180 fF hold capacitor."""
+    return [f"xcmp.x{name}.{gate}" for name in COMPARATORS for gate in ("gt", "gr")]
+
+
+def sleep_forcing(corner, stop):
+    # Bench-only loads hold the top plates, flash inputs, ladder taps, vcal, the comparators' hold
+    # capacitors and the bootstrap capacitor plates at VSS. They are conductances gated by a window that
+    # ends at stop and by pd itself, so they hold those nodes at the operating point, open before pd falls
+    # and draw nothing while the converter is awake.
+    holds = gate_nets()
     nodes = ["top_p", "top_n", "cf_p", "cf_n", "ff_p", "ff_n", "rt", "rc", "rch", "rcl", "rf", "rfh", "rfl",
-             "tref"] + [f"t{i}" for i in range(32)] + [f"vtrim{k}" for k in range(8)] + SLEEP_NODES
-    lines = [f"vwindow window 0 pwl(0 0 {start:.4e} 0 {start + EDGE:.4e} 1 {stop:.4e} 1 {stop + EDGE:.4e} 0)",
+             "tref", "vcal"] + [f"t{i}" for i in range(32)] + [f"vtrim{k}" for k in range(8)] + holds + SLEEP_NODES
+    lines = [f"vwindow window 0 pwl(0 1 {stop:.4e} 1 {stop + EDGE:.4e} 0)",
              f"bforce force 0 v=v(window)*max(0,min(1,v(pd)/{corner.vddd}))"]
     for index, node in enumerate(nodes):
         lines.append(f"bforce{index} xadc.{node} 0 i=v(force)*v(xadc.{node})/100")
     return lines
 
 
-def run_wake(corner):
-    codes = search(corner)
-    started = cpu_seconds()
+def strobe_measure(corner, name, net, clock, period):
+    """A net of the IP where the gated strobe of a bench clock first rises in a period."""
+    strobe = f"v(xadc.{strobe_net(clock)})={corner.vddd / 2:.4f} rise=1 from={period_start(period):.4e}"
+    return (name, f"find v(xadc.{net}) when {strobe}")
 
-    # The steady code comes from the second to the fourth conversion. The first still settles from the
-    # operating point (31 for an input in code 32 at ff_hot), and the conversion registered at the edge
-    # where pd rises races the power-down gate.
-    awake, steady_reads, asleep = 6, 3, 6
-    pd_rise = period_start(awake)
-    release = pd_rise + asleep * PERIOD
+
+def gate_measures(corner, tag, period):
+    """tref at the coarse sign's strobe and both load gates of each comparator at its own strobe in a period."""
+    measures = [strobe_measure(corner, f"tref_{tag}", "tref", "clk_cs", period)]
+    for k, name in enumerate(COMPARATORS):
+        measures += [strobe_measure(corner, f"gt{k}_{tag}", f"xcmp.x{name}.gt", STROBE_OF[k], period),
+                     strobe_measure(corner, f"gr{k}_{tag}", f"xcmp.x{name}.gr", STROBE_OF[k], period)]
+    return measures
+
+
+def run_wake(corner, codes):
+    started = cpu_seconds()
+    release = period_start(RELEASE_PERIOD) + RELEASE_DELAY
     first_checked = int(np.ceil((release + 50e-9 - sample_time(0)) / PERIOD))
-    last_checked = int(np.ceil((release + 150e-9 - sample_time(0)) / PERIOD))
+    last_checked = int(np.floor((release + 150e-9 - sample_time(0)) / PERIOD)) + 1
     checked = last_checked - first_checked + 1
     periods = last_checked + 1
-    pd_lines = [f"vpd pd_src 0 pwl(0 0 {pd_rise:.4e} 0 {pd_rise + EDGE:.4e} {corner.vddd} "
-                f"{release:.4e} {corner.vddd} {release + EDGE:.4e} 0)",
+
+    # a run that never slept gives the steady code and the settled gates
+    awake = WARMUP + STEADY_READS
+    saves = ["tref"] + [strobe_net(clock) for clock in STROBES] + gate_nets()
+    steady_measures = code_measures(WARMUP, STEADY_READS) + gate_measures(corner, "steady", awake - 1)
+    steady = Run(corner, "awake", deck(corner, dc_input(corner, 0.5), awake, trim_pins(corner, codes),
+                                        measures=steady_measures, saves=saves), steady_measures)
+
+    pd_lines = [f"vpd pd_src 0 pwl(0 {corner.vddd} {release:.4e} {corner.vddd} {release + EDGE:.4e} 0)",
                 f"rpd pd_src pd {SOURCE_OHMS}"]
-    force = sleep_forcing(corner, pd_rise + 10e-9, release - 10e-9)
-    first_steady = awake - 1 - steady_reads
-    measures = code_measures(first_steady, steady_reads) + code_measures(first_checked, checked)
-    text = deck(corner, dc_input(corner, 0.5), periods, trim_pins(corner, codes), pd_lines, force, measures)
-    values = Run(corner, "wake", text, measures).values()
-    before = read_codes(corner, values, first_steady, steady_reads)
+    force = sleep_forcing(corner, release - 1e-9)
+    measures = code_measures(first_checked, checked) + gate_measures(corner, "woken", first_checked)
+    woken = Run(corner, "wake", deck(corner, dc_input(corner, 0.5), periods, trim_pins(corner, codes), pd_lines,
+                                     force, measures, saves=saves), measures)
+
+    steady_values, values = steady.values(), woken.values()
+    before = read_codes(corner, steady_values, WARMUP, STEADY_READS)
     after = read_codes(corner, values, first_checked, checked)
     figures = wake_figures(before, after)
 
     for index, code in enumerate(before):
-        print(f"code_before_pd_{index} = {code}")
+        print(f"code_steady_{index} = {code}")
     for index, code in enumerate(after):
         print(f"code_after_release_{index} = {code}")
     print(f"steady_code = {figures['steady_code']}")
@@ -537,7 +576,18 @@ def run_wake(corner):
     print(f"steady_distance_from_32 = {figures['steady_distance']}")
     print(f"first_checked_ns_after_release = {(sample_time(first_checked) - release) * 1e9:.2f}")
     print(f"last_checked_ns_after_release = {(sample_time(last_checked) - release) * 1e9:.2f}")
-    print(f"cpu_s_per_conversion = {(cpu_seconds() - started) / periods:.2f}")
+    # tref below its settled value at the coarse sign's strobe of the first conversion checked, and the
+    # difference of each comparator's two load gates (trim side less tref side) against its settled value
+    # at its own strobe of that conversion, in mean trim-tap steps
+    print(f"tref_settled_v = {steady_values['tref_steady']:.4f}")
+    print(f"tref_short_mv = {1e3 * (steady_values['tref_steady'] - values['tref_woken']):.2f}")
+    errors, worst = wake_gate_errors([(values[f"gt{k}_woken"], values[f"gr{k}_woken"]) for k in range(8)],
+                                     [(steady_values[f"gt{k}_steady"], steady_values[f"gr{k}_steady"])
+                                      for k in range(8)], TAP_STEP * corner.vdd)
+    for name, error in zip(COMPARATORS, errors):
+        print(f"gate_error_mv_{name} = {1e3 * error:.3f}")
+    print(f"gate_error_codes = {worst:.3f}")
+    print(f"cpu_s_per_conversion = {(cpu_seconds() - started) / (periods + awake):.2f}")
     print(f"wrong_codes = {figures['wrong_codes']}")
 
 
@@ -546,7 +596,9 @@ def main():
     started = time.time()
     try:
         if sys.argv[1] == "wake":
-            run_wake(corner)
+            run_wake(corner, search(corner))
+        elif sys.argv[1] == "wake_held":
+            run_wake(corner, HELD_CODES)
         elif sys.argv[1] == "linearity":
             run_linearity(corner)
         else:

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from adc.measure import RecordError, as_codes, code_edges, edge_owner, linearity, ramp_figures, sndr_db, supply_power_mw, wake_figures
+from adc.measure import RecordError, as_codes, code_edges, edge_owner, linearity, ramp_figures, sndr_db, supply_power_mw, wake_figures, wake_gate_errors
 
 N = 128
 CYCLES = 63
@@ -374,3 +374,39 @@ def test_each_edge_has_its_comparator(code, owner):
 def test_code_zero_has_no_edge():
     with pytest.raises(RecordError):
         edge_owner(0)
+
+
+def test_wake_gate_error_is_the_change_of_the_gate_difference_in_steps():
+    errors, worst = wake_gate_errors([(0.330, 0.350)], [(0.372, 0.364)], 0.0118)
+    assert errors[0] == pytest.approx(-0.028)
+    assert worst == pytest.approx(0.028 / 0.0118)
+
+
+def test_wake_gate_error_sign_follows_the_trim_side():
+    errors, _ = wake_gate_errors([(0.372, 0.350), (0.350, 0.364)], [(0.372, 0.364), (0.372, 0.364)], 0.01)
+    assert errors[0] == pytest.approx(0.014)
+    assert errors[1] == pytest.approx(-0.022)
+
+
+def test_wake_gate_error_equal_lag_of_both_gates_cancels():
+    _, worst = wake_gate_errors([(0.362, 0.354)], [(0.372, 0.364)], 0.01)
+    assert worst == pytest.approx(0.0, abs=1e-12)
+
+
+def test_wake_gate_error_picks_the_worst_comparator_in_either_order():
+    settled = [(0.37, 0.36), (0.37, 0.36)]
+    small, large = (0.369, 0.36), (0.37, 0.365)
+    assert wake_gate_errors([small, large], settled, 0.01)[1] == pytest.approx(0.5)
+    assert wake_gate_errors([large, small], settled, 0.01)[1] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("woken, settled, step", [
+    ([], [], 0.01),
+    ([(0.3, 0.3)], [(0.3, 0.3), (0.3, 0.3)], 0.01),
+    ([(0.3,)], [(0.3,)], 0.01),
+    ([(0.3, float("nan"))], [(0.3, 0.3)], 0.01),
+    ([(0.3, 0.3)], [(0.3, 0.3)], 0.0),
+])
+def test_wake_gate_error_refuses_missing_or_garbled_gates(woken, settled, step):
+    with pytest.raises(RecordError):
+        wake_gate_errors(woken, settled, step)
