@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 GATES := inv_1 inv_2 inv_4 inv_8 inv_32 nand2_1 nand2_2 nand2_4 nand2_6 nand3_4 nor2_1 nor2_2 nor2_8 nor3_1 aoi21_2 aoi21_4 aoi22_2 aoi22_4 oai21_2 oai21_4 oai211_4 tinv_1 tiehi tg_1
-CELLS := cmp railbuf delay tapsel5 trim_ladder fine_ladder bootsw foldsw dac_driver cdac $(GATES)
+CELLS := cmp railbuf delay tapsel5 trim_ladder tref_div fine_ladder bootsw foldsw dac_driver cdac $(GATES)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/adc.toml
 CORNER ?= tt

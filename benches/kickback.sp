@@ -6,7 +6,8 @@ comparator kickback on the top plates and flash inputs for every decision patter
 * SUPPLY AND LADDER
 vdda vdda 0 {vdd}
 xladder vdda 0 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27
-+ t28 t29 t30 t31 tref rt rc rch rcl rf rfh rfl trim_ladder
++ t28 t29 t30 t31 rt rc rch rcl rf rfh rfl trim_ladder
+xtref t16 t15 tref 0 tref_div
 
 * COMPARATOR ARRAY
 * Every trim gate sits on the middle tap, without its selector.

@@ -196,7 +196,7 @@ def deck(lane, searches, vdd, header, netlist):
     lines = [f"* trim bench lane {'-'.join(lane)}", f".include {header}", f".include {netlist}",
              f".include {ROOT / 'spice' / 'cmp_array.spice'}", ".option method=gear reltol=1e-4 trtol=20",
              f"Vdd vdd 0 {vdd}", "Vpd pd 0 0",
-             f"xladder vdd 0 pd {taps} tref rt rc rch rcl rf rfh rfl trim_ladder"]
+             f"xladder vdd 0 pd {taps} rt rc rch rcl rf rfh rfl trim_ladder"]
 
     # STROBES AND CHANGE PHASE
     busy = {STROBE[name] for name in lane}
@@ -233,6 +233,8 @@ def deck(lane, searches, vdd, header, netlist):
         for bit, value in zip((4, 3, 2, 1, 0), bits):
             lines += blend(f"b{k}_{bit}", f"b{k}_{bit}", value * vdd)
             lines += blend(f"bb{k}_{bit}", f"bb{k}_{bit}", (1 - value) * vdd)
+    # tref's divider comes last, so that the mismatch samples draw for the other devices as they did before it
+    lines.append("xtref t16 t15 tref 0 tref_div")
     return "\n".join(lines + [".end"]) + "\n"
 
 

@@ -5,7 +5,8 @@ trim path of one comparator: code sweep and binary-search steps at converter tim
 * SUPPLY AND LADDER
 vdda vdda 0 {vdd}
 vpd pd 0 0
-xladder vdda 0 pd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 tref rt rc rch rcl rf rfh rfl trim_ladder
+xladder vdda 0 pd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 rt rc rch rcl rf rfh rfl trim_ladder
+xtref t16 t15 tref 0 tref_div
 
 * SELECTOR AND COMPARATOR
 * The inputs sit at the flash-input common mode with both reference gates on one tap, as in the trim bench.

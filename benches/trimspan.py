@@ -97,8 +97,9 @@ def deck(tap, vdd, header, netlist):
     taps = " ".join(f"t{i}" for i in range(32))
     lines = [f"* trim span of the extracted array, trim gates on {tap}", f".include {header}",
              f".include {netlist}", f".include {ROOT / 'build' / 'netlist' / 'trim_ladder.spice'}",
+             f".include {ROOT / 'build' / 'netlist' / 'tref_div.spice'}",
              f"Vdd vdd 0 {vdd}", "Vpd pd 0 0",
-             f"xladder vdd 0 pd {taps} tref rt rc rch rcl rf rfh rfl trim_ladder"]
+             f"xladder vdd 0 pd {taps} rt rc rch rcl rf rfh rfl trim_ladder"]
 
     # STROBES AND CHANGE PHASE
     lines.append(f"Vclock clock 0 pulse(0 {vdd} {RISE}n {EDGE}n {EDGE}n {HIGH - EDGE}n {PERIOD}n)")
@@ -120,6 +121,7 @@ def deck(tap, vdd, header, netlist):
     lines.append("xarray top_p top_n cf_p cf_n ff_p ff_n rt rc rc rc rf rf rf tref " + " ".join([tap] * 8)
                  + " sk_cs sk_cf sk_fs sk_ff " + " ".join(f"dp{k}" for k in range(8)) + " "
                  + " ".join(f"dn{k}" for k in range(8)) + " vdd 0 cmp_array")
+    lines.append("xtref t16 t15 tref 0 tref_div")
     return "\n".join(lines + [".end"]) + "\n"
 
 

@@ -394,28 +394,51 @@ into the ladder at every decision.
 
 The ladder has two strings on one power-down signal:
 
-- The reference string (about 50 uA) carries the reference taps of the
-  comparators, each decoupled by 97 fF against kickback.
-- The trim string (8 kOhm, about 150 uA) carries the 32 trim taps and no
-  capacitor. Its taps are about 2 kOhm. Decoupled taps on one string with
-  the reference taps made every code step settle over several periods,
+- The reference string (22.8 kOhm, about 50 uA) carries the reference taps
+  of the comparators, each decoupled by 97 fF against kickback.
+- The trim string carries the 32 trim taps and no capacitor. It is three
+  copies of an 8 kOhm string in parallel (2.7 kOhm, about 450 uA), so its
+  taps are at most about 0.7 kOhm. Decoupled taps on one string with the
+  reference taps made every code step settle over several periods,
   because the trim taps followed the slow recovery of the decoupled nodes.
-- tref sits on the reference string. The eight hold capacitors behind it
-  would otherwise move it at every code step.
+- tref is the tap of a 1 kOhm divider across t16 and t15 (``tref_div``),
+  at 0.3276 VDD. The reference string's lowest segment stays in two
+  pieces where tref was tapped before, and in the trim bench the divider
+  is the last instance, so the fixed-seed mismatch samples draw the same
+  values for the other devices as before tref moved.
+
+Both strings drain to VSS in a long sleep, and so do the selectors'
+trees and the sixteen hold capacitors behind the refresh switches, which
+recharge only while their strobes are low (2.2 ns of each period for the
+coarse sign). A conversion 50 ns after release reads its thresholds from
+the difference of each comparator's two load gates, so both must be back
+by then, and both now recover from the one stiff string. With one copy of
+the trim string and tref on the reference string, whose hold capacitors
+slowed the whole string, the gates recovered with a time constant of 16
+to 20 ns at ss_cold, and 50 ns after release each comparator's two gates
+were still 13 to 15 mV from their settled difference (1.2 mean tap
+steps). With tref on the reference string made three times stiffer as
+well, that error fell to 0.2 mV, but the lower reference impedance moved
+the reference taps' operating levels and the fine sign stepped 5.06 mV at
+ff_hot (design notes). The three copies of the trim string draw about
+0.36 mW more at 1.2 V.
 
 The trip point moves little with a low trim gate, because the load stays
 inverted through the whole output fall, and steeply with a high one. The
 slope at the top of the range is about 1.6 times steeper at ff_hot than at
-ss_cold. The 32 trim taps run from 0.12 to 0.458 VDD, and their spacing
+ss_cold. The 32 trim taps run from 0.115 to 0.458 VDD, and their spacing
 follows the steepest corner at each code, first from a design deck with
 ideal gate sources and then from the trim bench, so that the most
 sensitive comparator (the fine sign at ff_hot) steps by at most about
-4.9 mV. tref at 0.3264 VDD places the span between ss_cold, where the high
-side is short, and ff_hot, where the low side is. The rppd segments are
-sized with their 35 ohm um ends, and the power-down switch of the
-reference string is 24 um. Before, the reference taps sat about 1% of VDD
-below the input common mode that they stand for, which cost about a tenth
-of the span at ss_cold.
+4.9 mV. tref at 0.3276 VDD places the span between ss_cold, where the high
+side is short, and ff_hot, where the low side is, and the lowest tap moved
+from 0.12 to 0.115 VDD for the low side at ff_hot. The span leaves only a
+few tenths of a mV beyond 40 mV at ss_cold (trim bench runs in the design
+notes). The rppd segments are sized with their 35 ohm um ends, and the
+power-down switches are 24 um (reference) and 32 um a copy (trim).
+Before, the reference taps sat about 1% of VDD below the input common
+mode that they stand for, which cost about a tenth of the span at
+ss_cold.
 
 The tap selectors have 6 um NMOS leaves and 12 um devices in the upper four
 levels, through which every code passes, because the top taps sit at
@@ -474,8 +497,12 @@ are these:
 - The rail buffers and the delay cells are static CMOS inverters, and the
   comparators are latches reset in every cycle.
 
-The wake row covers the recovery of the ladders and the bootstraps after
-power-down.
+The wake rows cover the recovery of the ladders, the hold capacitors and
+the bootstraps after power-down. Their benches start from the deepest
+sleep, with every analog node at VSS and pd high from the operating point,
+and release pd 1.9 ns after a rising clk_s, so that the first conversion
+checked is sampled 50.1 ns after the release. The steady code and the
+settled load gates come from a run that never slept.
 
 Calibration logic
 -----------------

@@ -999,3 +999,79 @@ both periods; fs: 35 and 36 between 35 and 37), both rails of the
 deciding comparator had resolved to the supplies, and no DAC group sat at
 mid-rail. The neighbours are several codes apart because the comparators
 are not trimmed in this deck.
+
+Load gates still moving 50 ns after waking
+------------------------------------------
+
+A conversion sampled 50 ns after power-down release was reported to read
+31 for a DC input in code 32 at ss_cold, with the search's codes of that
+corner held on the pins (cs 17, c0 18, c1 17, c2 15, fs 15, f0 17,
+f1 15, f2 12, which put the edges of code 32 at +0.28 and +0.81 LSB),
+because tref was still about 17 mV low. The wake bench then started
+after six awake periods and a sleep of six periods, read its own
+search's codes, and first checked a conversion 52 ns after the release.
+It now starts from the deepest sleep (every analog node, the hold
+capacitors and the bootstrap plates at VSS, pd high from the operating
+point) and releases pd 1.9 ns after a rising clk_s. ``wake_held`` holds
+the codes above, and both print each comparator's load-gate difference
+against a run that never slept.
+
+With the ladder of a7c439a (one trim string of 8 kOhm, tref on the
+reference string), ``wake_held`` (schematic, ss_cold) gave tref 15.6 mV
+below its settled value at the coarse sign's strobe of the conversion
+sampled 50.1 ns after release, but the selected trim gates lagged more
+(cs 30.7 mV low), because the trim string also recharges the eight
+selector trees and the trim-side hold capacitors. Each comparator's two
+gates were 12.7 to 14.6 mV from their settled difference (1.245 mean tap
+steps), with the trim side low, which moves the trip points the other way
+from a low tref. Every conversion read 32, also at +0.35 and +0.54 LSB
+and with 100 ps clock edges and 10 fF on every code and decision pin, so
+the reported code 31 was not reproduced. A DC sink that held tref 17 mV
+low in a run that never slept moved the coarse sign's edge above
++0.6 LSB, so an error of that size does move codes.
+
+Cause: both strings drain to VSS in a long sleep. After release the trim
+string recharges the selectors' trees and the trim-side hold capacitors,
+and the reference string the 1.7 pF behind tref, which take charge only
+while their strobes are low (2.2 ns of each period for the coarse sign).
+The gates recovered with a time constant of 16 to 20 ns at ss_cold; the
+reference string alone recovers in 3 ns.
+
+Attempts, each on the gate error 50 ns after release at ss_cold and the
+trim bench (schematic):
+
+1. Both strings twice as stiff (m=2): gate error 1.5 mV (0.13 steps).
+2. Both strings three times as stiff: 0.19 mV (0.016 steps), 1.650 mW at
+   tt against 1.165 mW (a dev deck of eight conversions of the sndr
+   bench's sine with mid codes), but the fine sign stepped 5.06 mV at
+   ff_hot and ss_cold's high side reached only +40.09 mV. The fine sign's
+   lane at ff_hot stepped 5.20 mV with only the reference string stiff
+   and 4.88 mV with only the trim string stiff: the reference string's
+   lower impedance moves the operating levels of its kicked taps.
+3. The trim string three times as stiff, the reference string as before,
+   and tref tied to a trim tap: 0.3 mV (0.026 steps). Tied to t15, ff_hot's
+   low side reached only -39.60 mV; tied to t16, ss_cold's high side
+   +38.19 mV and the fine sign's step 5.04 mV at ff_hot.
+4. As 3, with tref the tap of a 1 kOhm divider across t16 and t15: at
+   0.3282 VDD, -42.81 to +40.09 mV at ss_cold, -41.24 to +60.99 mV at
+   ff_hot and steps up to 4.96 mV. At 0.3276 VDD with the lowest trim tap
+   moved from 0.12 to 0.115 VDD: -43.15 to +40.28 mV at ss_cold and
+   -41.14 to +61.24 mV at ff_hot, steps up to 4.80 and 4.93 mV.
+
+In the first mismatch run of the last circuit (trim bench at tt, 8
+samples), the divider sat inside the ladder and the reference string's
+lowest segment was one piece, so every device after the ladder drew other
+mismatch values. The worst sample then reached only -32.9 and +32.7 mV,
+with the low side unmet on 7 samples and the high side on 3, where the
+same seed had given the low side unmet on 2 and the high side met on all
+8 with the ladder before (spans of single comparators moved by their own
+offsets, up to 19 mV). The divider is now its own cell, placed last in
+the trim bench, and the lowest reference segment is two pieces again.
+
+The last is the circuit now. ``wake_held`` gives a gate error of 0.25 mV
+at most (0.022 steps), tref 1.0 mV from its settled value, and no wrong
+code. The dev deck draws 1.519 mW at tt. The trimpath bench gives
+residuals of 0.50, 1.60 and 0.24 codes at the first strobe and 0.037,
+0.32 and 0.010 at the second, at tt, ss_cold and ff_hot, against 1.22,
+2.05, 0.93 and 0.14, 0.46, 0.07 before. The trim span keeps only a few
+tenths of a mV beyond 40 mV on ss_cold's high side.

@@ -21,7 +21,7 @@ worked cases on paper from the requirements and the plan alone. The
 change was dropped. Rows D1 to D12 come from the review of the drawn
 array, and rows T1 to T7 from the review of the rail buffers, the retimed
 clock and the held strobes, which had only the requirements and the
-changed plan.
+changed plan. Row W1 comes from a reported wake case.
 
 .. list-table::
    :header-rows: 1
@@ -472,3 +472,8 @@ changed plan.
      - costs margin
      - The sequencer gates every move with ck while clk_s is high, and the buffered rails reset 0.55 to 1.08 ns after the strobes fall, before the 2.0 ns track ends.
      - make check DECK=cmp_decision (rail_reset_ns), ramp rows
+   * - W1
+     - After a long sleep, load gates charging from VSS sat 1.2 tap steps off 50 ns after release at ss_cold.
+     - blocks the wake row
+     - Three parallel copies of the trim string, with tref taken from it.
+     - wake_gate_error, wake_held rows

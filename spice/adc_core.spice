@@ -43,7 +43,8 @@ xfold_fx_n cf_p ff_n ffx vdda vssa foldsw
 
 * TRIM AND REFERENCES
 xladder vdda vssa pd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21
-+ t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 tref rt rc rch rcl rf rfh rfl trim_ladder
++ t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 rt rc rch rcl rf rfh rfl trim_ladder
+xtref t16 t15 tref vssa tref_div
 xsel0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25
 + t26 t27 t28 t29 t30 t31 tr0_4 tr0_3 tr0_2 tr0_1 tr0_0 trb0_4 trb0_3 trb0_2 trb0_1 trb0_0 vtrim0
 + vdda vssa tapsel5

@@ -43,8 +43,8 @@ class Sch:
         self.device(kind, f"name={name} l={l} w={w} ng={ng} m=1 model={model} spiceprefix=X",
                     {"d": d, "g": g, "s": s, "b": b}, note)
 
-    def res(self, name, p, m, body, w, l, note=None):
-        self.device("res", f"name={name} w={w} l={l} model=rppd body={body} spiceprefix=X b=0 m=1",
+    def res(self, name, p, m, body, w, l, note=None, parallel=1):
+        self.device("res", f"name={name} w={w} l={l} model=rppd body={body} spiceprefix=X b=0 m={parallel}",
                     {"p": p, "m": m}, note)
 
     def cap(self, name, top, bottom, w, l, note=None):

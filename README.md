@@ -14,7 +14,7 @@ A 6-bit 100 MS/s subranging ADC, hard IP on IHP SG13G2 (sg13_lv devices, cap_cmi
  clk_s, -->  | seq: phases, fold and move    |--+          foldsw x 4 (fine fold)
  strobes,    | control, calibration states   |               |
  pd, cal,    +-------------------------------+               +--> ff_p/n --> f0 f1 f2
- cal_thr          ^ dec[4:0]                       trim_ladder --> refs, 32 taps
+ cal_thr          ^ dec[4:0]                       trim_ladder --> refs, 32 taps, tref
                   |                                tapsel5 x 8 --> trim gates
  dec[7:0] <-------+---- cmp_array (8 cmp) -------> enc --> d[5:0]
 ```
@@ -79,11 +79,11 @@ The project uses the IHP SG13G2 kit installed under `$PDK_ROOT` (`/opt/pdk/ihp-s
 
 | folder | contents |
 | --- | --- |
-| cells | xschem leaf cells: cmp, railbuf (the buffer of a decision rail), delay (the ready delay of a held strobe), tapsel5, trim_ladder, fine_ladder, bootsw, foldsw, dac_driver, cdac, and the gate cells of the logic (inverters, NAND, NOR, AOI, OAI, tristate inverter, transmission gate, tie cell) |
+| cells | xschem leaf cells: cmp, railbuf (the buffer of a decision rail), delay (the ready delay of a held strobe), tapsel5, trim_ladder, tref_div (the divider that sets tref from the trim string), fine_ladder, bootsw, foldsw, dac_driver, cdac, and the gate cells of the logic (inverters, NAND, NOR, AOI, OAI, tristate inverter, transmission gate, tie cell) |
 | spice | the levels above them: seq, enc, cmp_array, dac, adc_core |
 | benches | converter benches (sndr, ramp, wake, and the slow linearity ramp outside CI), the trim, trim-path and kickback benches, the trim span bench of the extracted array, the power-down deck, the metastability and timing-budget scripts and the block check decks |
 | adc | measurement code: SNDR, code density, code edges with DNL and INL, wake and power figures, trim figures, metastability checks |
 | layout | the Magic Tcl script of the comparator array |
-| scripts | corner headers for decks run outside signoff, the crossings runner, the layout picture, and scripts/draw, which still writes dac_driver, cdac, fine_ladder, tapsel5 and trim_ladder from device tables |
+| scripts | corner headers for decks run outside signoff, the crossings runner, the layout picture, and scripts/draw, which still writes dac_driver, cdac, fine_ladder, tapsel5, trim_ladder and tref_div from device tables |
 | tests | pytest cases of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
 | signoff | the configuration, the copy of the locked limits, and the pending list |
