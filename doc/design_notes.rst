@@ -1070,7 +1070,12 @@ the trim bench, and the lowest reference segment is two pieces again.
 
 The last is the circuit now. ``wake_held`` gives a gate error of 0.25 mV
 at most (0.022 steps), tref 1.0 mV from its settled value, and no wrong
-code. The dev deck draws 1.519 mW at tt. The trimpath bench gives
+code. The dev deck draws 1.519 mW at tt. In the CI run of 860c8a5
+(schematic) the load-gate error is 0.001, 0.017 and 0.000 steps at tt,
+ss_cold and ff_hot with each corner's own search, every wake, ramp and
+trim row holds, SNDR is 36.13 dB and the power 1.526 mW. The extracted
+array's trim coverage, already short, fell from 28.0, 27.3 and 18.9 mV to
+25.9, 24.7 and 17.5 mV, short on the low side. The trimpath bench gives
 residuals of 0.50, 1.60 and 0.24 codes at the first strobe and 0.037,
 0.32 and 0.010 at the second, at tt, ss_cold and ff_hot, against 1.22,
 2.05, 0.93 and 0.14, 0.46, 0.07 before. The trim span keeps only a few

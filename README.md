@@ -1,6 +1,6 @@
 # hut-subranging-adc
 
-A 6-bit 100 MS/s subranging ADC, hard IP on IHP SG13G2 (sg13_lv devices, cap_cmim units, rppd resistors). It converts 1.2 Vpp differential at 1.2 V, with full scale tracking the supply, sleeps between bursts and gives valid codes 50 ns after waking. Eight identical dynamic-latch comparators carry their thresholds inside them, and a start-up calibration sets each one through the capacitive DAC, which presents every threshold with the same charge-sharing gain loss as the signal ("A 7-bit 300-MS/s Subranging ADC with Embedded Threshold & Gain-Loss Calibration", sections II and III).
+A 6-bit 100 MS/s subranging ADC, hard IP on IHP SG13G2 (sg13_lv devices, cap_cmim units, rppd resistors). It converts 1.2 Vpp differential at 1.2 V, with full scale tracking the supply, sleeps between bursts and gives valid codes 50 ns after waking from the deepest sleep. Eight identical dynamic-latch comparators carry their thresholds inside them, and a start-up calibration sets each one through the capacitive DAC, which presents every threshold with the same charge-sharing gain loss as the signal ("A 7-bit 300-MS/s Subranging ADC with Embedded Threshold & Gain-Loss Calibration", sections II and III).
 
 ```
              +---------+   bus_p/n   +-----------------+  top_p/n   cs
@@ -23,21 +23,23 @@ The design, its nets, clocks, DAC groups and calibration states are in [doc/desi
 
 ## Results
 
-The converter figures are from the schematic, in the sign-off run of `.ci/run` on a clean clone of commit f2e56d2 with an empty HOME (the CI run), whose circuit and benches are those committed now. The drawn array's figures are from the same run's `signoff run signoff/cmp_array.toml` (extracted).
+The converter figures are from the schematic, in the sign-off run of `.ci/run` on a clean clone of commit 860c8a5 with an empty HOME (the CI run), whose circuit and benches are those committed now. The drawn array's figures are from the same run's `signoff run signoff/cmp_array.toml` (extracted).
 
 | figure | specification | result | corner | run |
 | --- | --- | --- | --- | --- |
-| SNDR, 128 coherent conversions of a 63/128 fs sine | 35 dB or more | 36.29 dB | tt | CI run |
-| total power at 100 MS/s | 1.8 mW or less | 1.169 mW | tt | CI run |
+| SNDR, 128 coherent conversions of a 63/128 fs sine | 35 dB or more | 36.13 dB | tt | CI run |
+| total power at 100 MS/s | 1.8 mW or less | 1.526 mW (1.169 mW with a trim string of one copy) | tt | CI run |
 | ramp of 128 conversions: missing codes, reversals | none, none | 0 and 0 at each, narrowest code 0.52 LSB (one conversion) | tt, ss_cold, ff_hot | CI run |
-| wrong codes from 52 to 152 ns after power-down release | none | 0 at each, steady code 32 from three agreeing conversions | tt, ss_cold, ff_hot | CI run |
-| trim range, worst comparator | -40 to +40 mV or wider | -48.3 to +52.5 mV, largest step 4.61 mV | tt | CI run |
-| | | -43.8 to +40.5 mV, step 4.20 mV; -41.1 to +61.4 mV, step 4.90 mV | ss_cold, ff_hot | CI run |
-| | | -31.9 to +40.8 mV at the worst of 8 mismatch samples (low side unmet on 2 samples, -31.9 and -37.6 mV; a sample measures codes 0 and 31) | tt | CI run |
-| trim coverage of the extracted array, worst comparator | 40 mV or more | 28.0, 27.3 and 18.9 mV, unmet | tt, ss_cold, ff_hot | CI run (extracted) |
-| power-down current | 10 uA or less (vdda) | 1.30 uA from vdda, 2.22 uA from vddd | ff_hot | CI run |
-| trim-path gate error after a code step, first and second strobe (own rows, 0.12 and 0.1) | | 1.22, 2.05, 0.93 and 0.14, 0.46, 0.07 of a code, unmet | tt, ss_cold, ff_hot | CI run |
-| CPU time a conversion (adc_core 1439 MOS devices) | 15 s or less at tt (project aim) | 13.7 to 13.8 s at tt (ramp, sndr), 12.1 to 14.2 s elsewhere, with the eight cores loaded about four times over | every corner | CI run |
+| wrong codes from 50.1 to 150.1 ns after release from the deepest sleep | none | 0 at each, steady code 32 from three agreeing conversions of a run that never slept | tt, ss_cold, ff_hot | CI run |
+| the same with the trim codes of one search at ss_cold held on the pins (own row) | none | 0 | ss_cold | CI run |
+| change of each comparator's load-gate difference at its strobe 50.1 ns after release, in mean trim-tap steps (own rows, 0.1) | | 0.001, 0.017 and 0.000 (0.021 with the held codes; 1.245 with the trim string of one copy and tref on the reference string) | tt, ss_cold, ff_hot | CI run |
+| trim range, worst comparator | -40 to +40 mV or wider | -48.2 to +52.1 mV, largest step 4.48 mV | tt | CI run |
+| | | -43.2 to +40.3 mV, step 4.80 mV; -41.1 to +61.2 mV, step 4.90 mV | ss_cold, ff_hot | CI run |
+| | | -31.9 to +40.3 mV at the worst of 8 mismatch samples (low side unmet on 2 samples, -31.9 and -37.9 mV; a sample measures codes 0 and 31) | tt | CI run |
+| trim coverage of the extracted array, worst comparator | 40 mV or more | 25.9, 24.7 and 17.5 mV, unmet, short on the low side (28.0, 27.3 and 18.9 mV with tref on the reference string) | tt, ss_cold, ff_hot | CI run (extracted) |
+| power-down current | 10 uA or less (vdda) | 1.30 uA from vdda, 2.21 uA from vddd | ff_hot | CI run |
+| trim-path gate error after a code step, first and second strobe (own rows, 0.12 and 0.1) | | 0.50, 1.60, 0.24 and 0.037, 0.32, 0.010 of a code, unmet at the first strobe and at ss_cold | tt, ss_cold, ff_hot | CI run |
+| CPU time a conversion (adc_core 1439 MOS devices) | 15 s or less at tt (project aim) | 25.8 to 26.2 s at tt (ramp, sndr), 20.7 to 27.4 s elsewhere, unmet, with the eight cores loaded about four times over (13.7 to 14.2 s in the CI run of f2e56d2; five periods of the converter with the ladder before and after this change took 152 and 151 s of CPU side by side during this run) | every corner | CI run |
 | DNL and INL after calibration, 512-conversion ramp | (model rows) | DNL -0.48 to +0.29 LSB, INL 0.53 LSB; DNL -0.61 to +0.29 LSB, INL 0.45 LSB | tt; ss_cold | make linearity on 3e01bd8, one warm-up period a segment (design notes) |
 
 The timing budget of every strobe interval at ss_cold, from `make budget`, leaves 0.28 to 0.61 ns between the settled input of each interval and the gated strobe for a half-LSB decision (design). The drawn comparator array (`layout/cmp_array.tcl`, 7432 um2) is clean in KLayout's DRC deck and in Magic's default DRC style (Magic's full style flags 16 MIM.e markers, listed in `signoff/pending`), matches its schematic in netgen, and its planted crossed-finger fault is caught by LVS. Its latch outputs carry about 23 fF of wiring, so the extracted trim covers less than the schematic, and the array is not yet put back into the converter. The crossings of supply, temperature and passives are recorded on the [crossings page](doc/crossings.rst) from the run of 88a1fc8, before the rail buffers, the retimed clock and the held strobes, with nine misses in four blocks. A converter held within 6 uV of the trip point of cs and of fs at ss_cold gave codes within 1 LSB of their neighbours and no DAC group at mid-rail (design notes). The design notes give the causes, and everything that is unmet or not built yet is listed in `signoff/pending` with its reason.
@@ -71,7 +73,7 @@ Other targets, outside CI:
 | `make linearity CORNER=tt` | a slow ramp of 512 conversions after the converter's own trim search, with every code edge within 1/8 LSB, DNL, INL and each comparator's edge error (edges in build/linearity/CORNER/edges.txt) |
 | `make crossings` | each block's shortest bench at the five crossings of supply, temperature and passives, two ngspice processes at a time, about 70 minutes; writes `doc/crossings.rst` and fails on any miss |
 
-The CI run of f2e56d2 took 38 minutes of wall time on eight cores (sign-off 2283 s), within the project's 60-minute aim and over the specification's 30-minute aim. Each converter bench simulates 1439 MOS devices, first for a trim search of 50 calibration periods (in ngspice's pipe mode) and then for its record in eight parallel segments with three warm-up periods each. Four of them (one sndr and three ramps) run beside three wake runs, eleven trim runs, the trim-path bench and the planted crossed-tap fault on it, so the record segments load the eight cores about four times over. The trim bench's eight mismatch samples measure only the end codes, which their rows judge. The kickback bench has no row yet, so sign-off does not run it.
+The CI run of 860c8a5 took 71 minutes of wall time on eight cores (sign-off 4248 s), over the project's 60-minute aim and the specification's 30-minute aim; the CI run of f2e56d2 took 38 minutes with converter runs of half the CPU time a conversion, while the circuit before and after the change took the same CPU time for the same deck in one side-by-side run. Each converter bench simulates 1439 MOS devices, first for a trim search of 50 calibration periods (in ngspice's pipe mode) and then for its record in eight parallel segments with three warm-up periods each. Four of them (one sndr and three ramps) run beside three wake runs, the held-code wake run at ss_cold, eleven trim runs, the trim-path bench and the planted crossed-tap fault on it, so the record segments load the eight cores about four times over. The trim bench's eight mismatch samples measure only the end codes, which their rows judge. The kickback bench has no row yet, so sign-off does not run it.
 
 The project uses the IHP SG13G2 kit installed under `$PDK_ROOT` (`/opt/pdk/ihp-sg13g2`) and the `signoff` command installed on the machine's path.
 
