@@ -112,8 +112,9 @@ def wake_figures(before, after, centre=CODES // 2):
 
     before holds the codes of conversions of a run that never slept, after
     those of every conversion sampled from 50 ns to at least 150 ns after
-    power-down release. When the codes before power-down disagree there is no steady code,
-    so steady_code is -1, steady_distance is taken from the last of them and every code after release counts as wrong.
+    power-down release. When the steady codes disagree there is no steady
+    code, so steady_code is -1, steady_distance is taken from the last of them
+    and every code after release counts as wrong.
     """
     steady = code_array(before)
     woken = code_array(after)

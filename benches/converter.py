@@ -331,6 +331,12 @@ def read_codes(corner, values, first, count):
             for index in range(first, first + count)]
 
 
+def strobe_measure(corner, name, net, clock, period):
+    """A net of the IP where the gated strobe of a bench clock first rises in a period."""
+    strobe = f"v(xadc.{strobe_net(clock)})={corner.vddd / 2:.4f} rise=1 from={period_start(period):.4e}"
+    return (name, f"find v(xadc.{net}) when {strobe}")
+
+
 def common_mode_measures(tag, period):
     when = period_start(period) + STROBES["clk_cs"]
     return [(f"cm_{tag}_p", f"find v(xadc.top_p) at={when:.4e}"),
@@ -385,11 +391,10 @@ def search(corner):
         measures = common_mode_measures("cal", 0)
         # each comparator's input where its own gated strobe crosses half the supply
         for k in range(8):
-            after = period_start(HOLD * TRIM_BITS * STATE_OF[k] + 1)
-            strobe = f"v(xadc.{strobe_net(STROBE_OF[k])})={corner.vddd / 2:.4f} rise=1 from={after:.4e}"
+            period = HOLD * TRIM_BITS * STATE_OF[k] + 1
             plus, minus = INPUT_OF[k]
-            measures += [(f"tp{k}", f"find v(xadc.{plus}) when {strobe}"),
-                         (f"tn{k}", f"find v(xadc.{minus}) when {strobe}")]
+            measures += [strobe_measure(corner, f"tp{k}", plus, STROBE_OF[k], period),
+                         strobe_measure(corner, f"tn{k}", minus, STROBE_OF[k], period)]
         text = spice("\n".join(f"meas tran {name} {expression}" for name, expression in measures))
     finally:
         spice.close()
@@ -501,8 +506,9 @@ STEADY_READS = 3
 # higher after waking gives code 31.
 HELD_CODES = [17, 18, 17, 15, 15, 17, 15, 12]
 
-# Mean step of the 32 trim taps, 0.12 to 0.4577 VDD on the trim string, as a fraction of VDD
-TAP_STEP = (0.4577 - 0.1200) / 31
+# Mean step of the 32 trim taps, 0.115 to 0.4577 VDD on the trim string (scripts/draw/trim_ladder.py), as a
+# fraction of VDD
+TAP_STEP = (0.4577 - 0.1150) / 31
 
 
 def gate_nets():
@@ -523,12 +529,6 @@ def sleep_forcing(corner, stop):
     for index, node in enumerate(nodes):
         lines.append(f"bforce{index} xadc.{node} 0 i=v(force)*v(xadc.{node})/100")
     return lines
-
-
-def strobe_measure(corner, name, net, clock, period):
-    """A net of the IP where the gated strobe of a bench clock first rises in a period."""
-    strobe = f"v(xadc.{strobe_net(clock)})={corner.vddd / 2:.4f} rise=1 from={period_start(period):.4e}"
-    return (name, f"find v(xadc.{net}) when {strobe}")
 
 
 def gate_measures(corner, tag, period):

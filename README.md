@@ -28,7 +28,7 @@ The converter figures are from the schematic, in the sign-off run of `.ci/run` o
 | figure | specification | result | corner | run |
 | --- | --- | --- | --- | --- |
 | SNDR, 128 coherent conversions of a 63/128 fs sine | 35 dB or more | 36.13 dB | tt | CI run |
-| total power at 100 MS/s | 1.8 mW or less | 1.526 mW (1.169 mW with a trim string of one copy) | tt | CI run |
+| total power at 100 MS/s | 1.8 mW or less | 1.526 mW (1.169 mW with a trim string of one copy, CI run of f2e56d2) | tt | CI run |
 | ramp of 128 conversions: missing codes, reversals | none, none | 0 and 0 at each, narrowest code 0.52 LSB (one conversion) | tt, ss_cold, ff_hot | CI run |
 | wrong codes from 50.1 to 150.1 ns after release from the deepest sleep | none | 0 at each, steady code 32 from three agreeing conversions of a run that never slept | tt, ss_cold, ff_hot | CI run |
 | the same with the trim codes of one search at ss_cold held on the pins (own row) | none | 0 | ss_cold | CI run |
