@@ -21,7 +21,8 @@ worked cases on paper from the requirements and the plan alone. The
 change was dropped. Rows D1 to D12 come from the review of the drawn
 array, and rows T1 to T7 from the review of the rail buffers, the retimed
 clock and the held strobes, which had only the requirements and the
-changed plan. Row W1 comes from a reported wake case.
+changed plan. Row W1 comes from a reported wake case, and row E1 from
+putting the extracted array back into the converter.
 
 .. list-table::
    :header-rows: 1
@@ -477,3 +478,8 @@ changed plan. Row W1 comes from a reported wake case.
      - blocks the wake row
      - Three parallel copies of the trim string, with tref taken from it.
      - wake_gate_error, wake_held rows
+   * - E1
+     - Put back extracted, the array makes the converter miss codes at tt, ss_cold and ff_hot and fail SNDR at tt.
+     - blocks the ramp and SNDR rows
+     - Open, with C15 and D5.
+     - cmp_array_layout (pending)

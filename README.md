@@ -42,7 +42,7 @@ The converter figures are from the schematic, in the sign-off run of `.ci/run` o
 | CPU time a conversion (adc_core 1439 MOS devices) | 15 s or less at tt (project aim) | 25.8 to 26.2 s at tt (ramp, sndr), 20.7 to 27.4 s elsewhere, unmet, with the eight cores loaded about four times over (13.7 to 14.2 s in the CI run of f2e56d2; five periods of the converter with the ladder before and after this change took 152 and 151 s of CPU side by side during this run) | every corner | CI run |
 | DNL and INL after calibration, 512-conversion ramp | (model rows) | DNL -0.48 to +0.29 LSB, INL 0.53 LSB; DNL -0.61 to +0.29 LSB, INL 0.45 LSB | tt; ss_cold | make linearity on 3e01bd8, one warm-up period a segment (design notes) |
 
-The timing budget of every strobe interval at ss_cold, from `make budget`, leaves 0.28 to 0.61 ns between the settled input of each interval and the gated strobe for a half-LSB decision (design). The drawn comparator array (`layout/cmp_array.tcl`, 7432 um2) is clean in KLayout's DRC deck and in Magic's default DRC style (Magic's full style flags 16 MIM.e markers, listed in `signoff/pending`), matches its schematic in netgen, and its planted crossed-finger fault is caught by LVS. Its latch outputs carry about 23 fF of wiring, so the extracted trim covers less than the schematic, and the array is not yet put back into the converter. The crossings of supply, temperature and passives are recorded on the [crossings page](doc/crossings.rst) from the run of 88a1fc8, before the rail buffers, the retimed clock and the held strobes, with nine misses in four blocks. A converter held within 6 uV of the trip point of cs and of fs at ss_cold gave codes within 1 LSB of their neighbours and no DAC group at mid-rail (design notes). The design notes give the causes, and everything that is unmet or not built yet is listed in `signoff/pending` with its reason.
+The timing budget of every strobe interval at ss_cold, from `make budget`, leaves 0.28 to 0.61 ns between the settled input of each interval and the gated strobe for a half-LSB decision (design). The drawn comparator array (`layout/cmp_array.tcl`, 7432 um2) is clean in KLayout's DRC deck and in Magic's default DRC style (Magic's full style flags 16 MIM.e markers, listed in `signoff/pending`), matches its schematic in netgen, and its planted crossed-finger fault is caught by LVS. Its latch outputs carry about 23 fF of wiring, so the extracted trim covers less than the schematic, and the array is not yet put back into the converter. Put back extracted, it makes the converter fail the ramp (missing codes) at tt, ss_cold and ff_hot and SNDR at tt, and it raises the power. The crossings of supply, temperature and passives are recorded on the [crossings page](doc/crossings.rst) from the run of 88a1fc8, before the rail buffers, the retimed clock and the held strobes, with nine misses in four blocks. A converter held within 6 uV of the trip point of cs and of fs at ss_cold gave codes within 1 LSB of their neighbours and no DAC group at mid-rail (design notes). The design notes give the causes, and everything that is unmet or not built yet is listed in `signoff/pending` with its reason.
 
 ## Running it
 
