@@ -81,6 +81,7 @@ C {lab_pin.sym} 200 -670 0 0 {name=l20 lab=rcl}
 C {sg13g2_pr/rppd.sym} 460 -700 0 0 {name=RR7 w=1u l=38.359u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 -730 0 0 {name=l21 lab=rcl}
 C {lab_pin.sym} 460 -670 0 0 {name=l22 lab=rbot}
+T {lowest segment in two pieces, as when tref was tapped here, which keeps the mismatch draws} 500 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 -700 0 0 {name=RR8 w=1u l=28.354u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -730 0 0 {name=l23 lab=rbot}
 C {lab_pin.sym} 720 -670 0 0 {name=l24 lab=vss}
