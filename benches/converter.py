@@ -11,6 +11,8 @@ sys.path.insert(0, os.getcwd())
 from adc.measure import (RecordError, as_codes, code_edges, edge_owner, linearity, ramp_figures,  # noqa: E402
                          sndr_db, supply_power_mw, wake_figures, wake_gate_errors)
 from trim import BenchError, Spice, read  # noqa: E402  (benches/trim.py)
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts", "draw"))
+from trim_ladder import TRIM  # noqa: E402  (scripts/draw/trim_ladder.py, the trim taps as drawn)
 
 ROOT = os.getcwd()
 LEVELS = ["spice/seq.spice", "spice/enc.spice", "spice/cmp_array.spice", "spice/dac.spice", "spice/adc_core.spice"]
@@ -506,9 +508,8 @@ STEADY_READS = 3
 # higher after waking gives code 31.
 HELD_CODES = [17, 18, 17, 15, 15, 17, 15, 12]
 
-# Mean step of the 32 trim taps, 0.115 to 0.4577 VDD on the trim string (scripts/draw/trim_ladder.py), as a
-# fraction of VDD
-TAP_STEP = (0.4577 - 0.1150) / 31
+# Mean step of the 32 trim taps on the trim string, as a fraction of VDD
+TAP_STEP = (TRIM[-1] - TRIM[0]) / (len(TRIM) - 1)
 
 
 def gate_nets():

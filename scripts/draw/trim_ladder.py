@@ -36,54 +36,60 @@ def size(ohms):
     return f"{width:g}u", f"{body / SHEET * width:.3f}u"
 
 
-sch = Sch(columns=8)
-for net in ("vdd", "vss"):
-    sch.pin("iopin", net)
-sch.pin("ipin", "pd")
-for i in range(32):
-    sch.pin("opin", f"t{i}")
-for net in ("rt", "rc", "rch", "rcl", "rf", "rfh", "rfl"):
-    sch.pin("opin", net)
+def main():
+    """Write the trim ladder and the tref divider into cells/."""
+    sch = Sch(columns=8)
+    for net in ("vdd", "vss"):
+        sch.pin("iopin", net)
+    sch.pin("ipin", "pd")
+    for i in range(32):
+        sch.pin("opin", f"t{i}")
+    for net in ("rt", "rc", "rch", "rcl", "rf", "rfh", "rfl"):
+        sch.pin("opin", net)
 
-# REFERENCE STRING
-sch.mos("pmos", "MPD", "top", "pd", "vdd", "vdd", "24u", "0.13u", note="power-down switch, 24 um so that the reference taps sag by less than 5 mV at ss and 1.08 V")
-sch.cpara("CWTOP", "top", "vss", "5f", note="wire")
-chain = [("top", 1.0)] + REFERENCE + [("vss", 0.0)]
-for k, ((upper, high), (lower, low)) in enumerate(zip(chain, chain[1:])):
-    w, l = size((high - low) * REFERENCE_OHMS)
-    note = {0: "reference taps, fractions of vdd like the full scale",
-            len(chain) - 3: "lowest segment in two pieces, as when tref was tapped here, which keeps the mismatch draws",
-            len(chain) - 2: "about 50 uA"}.get(k)
-    sch.res(f"RR{k}", upper, lower, "vss", w, l, note=note)
-for name, _ in REFERENCE[:-1]:
-    note = "97 fF against comparator kickback" if name == "rch" else None
-    sch.cap(f"C{name}", name, "vss", "8u", "8u", note=note)
+    # REFERENCE STRING
+    sch.mos("pmos", "MPD", "top", "pd", "vdd", "vdd", "24u", "0.13u", note="power-down switch, 24 um so that the reference taps sag by less than 5 mV at ss and 1.08 V")
+    sch.cpara("CWTOP", "top", "vss", "5f", note="wire")
+    chain = [("top", 1.0)] + REFERENCE + [("vss", 0.0)]
+    for k, ((upper, high), (lower, low)) in enumerate(zip(chain, chain[1:])):
+        w, l = size((high - low) * REFERENCE_OHMS)
+        note = {0: "reference taps, fractions of vdd like the full scale",
+                len(chain) - 3: "lowest segment in two pieces, as when tref was tapped here, which keeps the mismatch draws",
+                len(chain) - 2: "about 50 uA"}.get(k)
+        sch.res(f"RR{k}", upper, lower, "vss", w, l, note=note)
+    for name, _ in REFERENCE[:-1]:
+        note = "97 fF against comparator kickback" if name == "rch" else None
+        sch.cap(f"C{name}", name, "vss", "8u", "8u", note=note)
 
-# TRIM STRING
-sch.mos("pmos", "MPT", "ttop", "pd", "vdd", "vdd", f"{32 * TRIM_COPIES}u", "0.13u",
-        note="own string without capacitors, so the hold charge of a code step settles within one reset; 32 um a copy")
-sch.cpara("CWTTOP", "ttop", "vss", "5f", note="wire")
-taps = [(f"t{i}", TRIM[i]) for i in range(31, -1, -1)]
-chain = [("ttop", 1.0)] + taps + [("vss", 0.0)]
-for k, ((upper, high), (lower, low)) in enumerate(zip(chain, chain[1:])):
-    w, l = size((high - low) * TRIM_OHMS)
-    note = {0: "8 kOhm a copy, 2.7 kOhm and 450 uA in all, for taps of about 0.7 kOhm",
-            1: "tap spacing follows the measured trim slope for even steps",
-            len(chain) - 2: "lowest trim tap, 0.115 vdd, low enough for 40 mV at ff_hot"}.get(k)
-    sch.res(f"RT{k}", upper, lower, "vss", w, l, note=note, parallel=TRIM_COPIES)
+    # TRIM STRING
+    sch.mos("pmos", "MPT", "ttop", "pd", "vdd", "vdd", f"{32 * TRIM_COPIES}u", "0.13u",
+            note="own string without capacitors, so the hold charge of a code step settles within one reset; 32 um a copy")
+    sch.cpara("CWTTOP", "ttop", "vss", "5f", note="wire")
+    taps = [(f"t{i}", TRIM[i]) for i in range(31, -1, -1)]
+    chain = [("ttop", 1.0)] + taps + [("vss", 0.0)]
+    for k, ((upper, high), (lower, low)) in enumerate(zip(chain, chain[1:])):
+        w, l = size((high - low) * TRIM_OHMS)
+        note = {0: "8 kOhm a copy, 2.7 kOhm and 450 uA in all, for taps of about 0.7 kOhm",
+                1: "tap spacing follows the measured trim slope for even steps",
+                len(chain) - 2: "lowest trim tap, 0.115 vdd, low enough for 40 mV at ff_hot"}.get(k)
+        sch.res(f"RT{k}", upper, lower, "vss", w, l, note=note, parallel=TRIM_COPIES)
 
-sch.text("Drawn by scripts/draw/trim_ladder.py. Change the script, not this file.", 0, -640)
-CELLS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "../../cells")
-sch.write(os.path.join(CELLS, "trim_ladder.sch"))
+    sch.text("Drawn by scripts/draw/trim_ladder.py. Change the script, not this file.", 0, -640)
+    CELLS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "../../cells")
+    sch.write(os.path.join(CELLS, "trim_ladder.sch"))
 
-# TREF DIVIDER
-div = Sch(columns=4)
-for kind, net in (("iopin", "t16"), ("iopin", "t15"), ("opin", "tref"), ("iopin", "vss")):
-    div.pin(kind, net)
-share = (TREF - TRIM[15]) / (TRIM[16] - TRIM[15])
-w, l = size((1 - share) * TREF_OHMS)
-div.res("RF0", "t16", "tref", "vss", w, l, note="tref from the trim string, so that it recovers from power-down as the trim gates do")
-w, l = size(share * TREF_OHMS)
-div.res("RF1", "tref", "t15", "vss", w, l, note=f"1 kOhm across t16 and t15, tref at {TREF} vdd, about 10 uA")
-div.text("Drawn by scripts/draw/trim_ladder.py. Change the script, not this file.", 0, -440)
-div.write(os.path.join(CELLS, "tref_div.sch"))
+    # TREF DIVIDER
+    div = Sch(columns=4)
+    for kind, net in (("iopin", "t16"), ("iopin", "t15"), ("opin", "tref"), ("iopin", "vss")):
+        div.pin(kind, net)
+    share = (TREF - TRIM[15]) / (TRIM[16] - TRIM[15])
+    w, l = size((1 - share) * TREF_OHMS)
+    div.res("RF0", "t16", "tref", "vss", w, l, note="tref from the trim string, so that it recovers from power-down as the trim gates do")
+    w, l = size(share * TREF_OHMS)
+    div.res("RF1", "tref", "t15", "vss", w, l, note=f"1 kOhm across t16 and t15, tref at {TREF} vdd, about 10 uA")
+    div.text("Drawn by scripts/draw/trim_ladder.py. Change the script, not this file.", 0, -440)
+    div.write(os.path.join(CELLS, "tref_div.sch"))
+
+
+if __name__ == "__main__":
+    main()
